@@ -2,8 +2,8 @@
 
 * series-RLC resonator with feedthrough C0
 .subckt resonator drive sense f0=1.147e6 q=2100 rm=1.2e6 c0=210e-18
-.param lm={q*rm/(2*pi*f0)}
-.param cm={1/((2*pi*f0)*(2*pi*f0)*lm)}
+.param lm={q*rm/(2*3.141592653589793*f0)}
+.param cm={1/((2*3.141592653589793*f0)*(2*3.141592653589793*f0)*lm)}
 Rm drive motion {rm}
 Lm motion plate {lm}
 Cm plate sense {cm}

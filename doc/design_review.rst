@@ -1,0 +1,80 @@
+Plan review
+===========
+
+The plan of the channel was reviewed before any design work, by reading and
+hand calculation only. A second reading of the plan and the specification
+added one more case later. The table gives each failing case, the change it
+caused and the run that now covers it. Every run named here is part of
+``signoff run signoff/moltia.toml`` unless the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The gates of M1 and M1r load the input node as much as Cp, so the
+       first-stage crossover falls to 4 to 6 MHz at ss_hot and the channel
+       bandwidth under 5 MHz.
+     - serious
+     - M1 and M1r at a moderate gm/Id on short devices, K = 1, C2/C1 = 26,
+       gain recovered in the drive stage.
+     - ``bandwidth`` row (``zt.bw_mhz``) at every corner, and ``pm.fu_mhz``,
+       the first-stage crossover, printed beside the phase margin.
+   * - 2
+     - A pseudo-resistor with a fixed gate moves by four to five decades
+       over the corners, so no sizing meets both the low-frequency corner
+       and start-up.
+     - serious
+     - Every anti-parallel pair takes its gate from a replica that carries
+       about 1 nA from the reference and sits on the pair's own DC level.
+     - ``startup`` row (``startup.settle_ms``) at every corner, and
+       ``zt.lf_khz``, the low-frequency -3 dB point, at every corner.
+   * - 3
+     - The gain span left out the follower's output resistance, giving
+       4.1 to 4.8 dB against the 6 dB row.
+     - serious
+     - Span computed as a ((1 - a) RD + R7 + Ro) / (a R7 + Ro), with the
+       follower gain a set near 0.75 by the coupling divider, a wide M5 and
+       a low-resistance M7.
+     - ``gain_span`` row (``span.span_db``) at every corner.
+   * - 4
+     - The drive gain was taken as gm8 RL alone, which leaves 17.0 to
+       19.1 dB at ss_hot.
+     - serious
+     - Cascoded M8, and Cc3 at least four times the gate load of M8.
+     - ``drive_gain`` row (``drive.gain_db``) at every corner.
+   * - 5
+     - M1's noise was referred as for a charge amplifier, and M7 and the
+       follower were left out with M7 on.
+     - minor
+     - Noise budget recounted at both ends of the gain pin.
+     - ``noise`` row (``noise.in_fa``), with ``noise.in_low_fa`` printed
+       at the lowest gain.
+   * - 6
+     - X clips before the drive stage, near 0.3 to 0.5 V peak-to-peak at
+       OUT.
+     - minor
+     - Readout benches keep X under 50 mV peak. The model's amplitude limit
+       sits at X.
+     - ``readout_q2100.x_peak_mv`` and ``readout_q210.x_peak_mv``. The model
+       is not written yet.
+   * - 7
+     - The Q 2100 readout from rest needs about 3 ms of simulated time.
+     - minor
+     - The resonator starts in its steady state: the drive starts at its
+       cosine peak and the plate node is held at 0 V for the operating
+       point, which sets the motional current and the capacitor voltage.
+     - ``readout_q2100`` row at the typical corner, 35 us of transient.
+   * - 8
+     - No sign-off configuration requires DRC and LVS of the drawn first
+       stage, so a spacing error or a wrong well tie would pass.
+     - serious
+     - Not built yet. The drawn first stage gets a configuration of kind
+       analog of its own, which requires zero DRC errors and an LVS match,
+       and the channel rows then simulate its extracted netlist.
+     - Listed in ``signoff/pending`` until the layout exists.

@@ -1,0 +1,67 @@
+Design failures
+===============
+
+Each entry is a failure met while the channel was designed, with its cause
+and the change that fixed it. Figures are from schematic simulation in
+ngspice at the corner named.
+
+Drive stage mirror error
+------------------------
+
+A plain diode mirror gave M8 258 uA in place of 280 uA at tt. At L = 0.5 um,
+M8 had 0.39 V across it against 0.71 V on the diode. A cascode M0C on the
+diode side, whose gate takes the drop across RB, now holds the mirror unit
+at the drain voltage of M8, and the ratio is 28.09.
+
+Drive stage output pole
+-----------------------
+
+With the cascode M9 as wide as M8, OUT carried about 0.58 pF of device
+capacitance and the pole with the 2 pF electrode was 13.4 MHz. M9 was
+narrowed to a quarter of M8, which puts the pole at 15.1 MHz or more at
+every corner.
+
+Drive stage coupling capacitor
+------------------------------
+
+Cc3 sized against the intrinsic gate capacitance of M8 (0.23 pF) gave a
+ratio of only 2.9 to the real gate load, because Cgd8 is multiplied by the
+gain of 1.5 from G8 to the cascode node. The gate load is about 0.47 pF,
+so Cc3 was raised to 2.3 pF (39 um square), a ratio of 4.2 or more with the
+best-case capacitors.
+
+Follower output resistance
+--------------------------
+
+With Cc sized against the gate load of M5 alone (363 fF), the output
+resistance at S2 was 1145 Ohm although 1/gm5 was 426 Ohm, and the gain span
+was 6.05 dB at tt. G2 is held only through capacitors, so S2 pulls it along
+through Cgs5 and the output resistance becomes (1 + Cgs5/(Cc + Cg))/gm5. A
+wider M5 does not help, because Cgs5 grows with gm5. Cc was raised to
+1.5 pF and CG from G2 to VSS was added, which sets the follower gain near
+0.78 and brings the output resistance to 572 Ohm. The span is now 9.2 dB at
+tt.
+
+Follower replica of the first-stage load
+----------------------------------------
+
+A w = 1 um, l = 1 um copy of M4 sat 29 mV below D because of the
+narrow-width threshold shift, which left S2 23 mV below D and put a DC
+voltage across M7. A 1.4 um by 1.4 um copy stays within 8 mV of D at every
+corner.
+
+Follower current-source cascode
+-------------------------------
+
+A 0.29 V drop across the cascode-bias resistor left M6 with 80 mV of
+saturation margin. RC was lengthened to 85 um for a 0.45 V drop and 0.15 to
+0.23 V of margin.
+
+Pseudo-resistor bias in the block testbenches
+---------------------------------------------
+
+A 1 nA bench source with 10 MOhm in parallel from VDD adds about 200 nA and
+cuts the pseudo-resistors by two decades, which moved the low-frequency
+corner of the drive stage into the MHz range. The block testbenches feed the
+1 nA currents with 10 to 100 GOhm in parallel, and the bias cell makes them
+with single long transistors whose output resistance is far higher.
