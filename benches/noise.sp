@@ -44,9 +44,9 @@ setplot const
 let onlo = 0
 let onhi = 0
 noise v(outlo) vdrive lin 1 2e6 2e6
-let const.onlo = onoise_spectrum[0]
+let const.onlo = onoise_spectrum
 noise v(outhi) vdrive lin 1 2e6 2e6
-let const.onhi = onoise_spectrum[0]
+let const.onhi = onoise_spectrum
 
 setplot const
 if (ztlo <= 0) | (zthi <= 0) | (onlo <= 0) | (onhi <= 0)

@@ -26,7 +26,7 @@ set num_threads=1
 op
 let outlo = v(outlo)
 let outhi = v(outhi)
-let offset = abs(v(xchanhi.xloops.s2) - v(xchanhi.xloops.d))
+let offset = 1e3*abs(v(xchanhi.xloops.s2) - v(xchanhi.d))
 if (outlo < 0.8) | (outhi < 0.8) | (outlo > v(vddlo) - 0.2) | (outhi > v(vddhi) - 0.2)
   echo "error: operating point off, OUT $&outlo V and $&outhi V"
   quit 1
@@ -38,11 +38,8 @@ ac lin 1 1e6 1e6
 let ztlo = db(v(outlo)/i(vsenselo))
 let zthi = db(v(outhi)/i(vsensehi))
 let span = ztlo - zthi
-let ztlo1 = ztlo[0]
-let zthi1 = zthi[0]
-let span1 = span[0]
-echo "zt_lo_db = $&ztlo1"
-echo "zt_hi_db = $&zthi1"
-echo "span_db = $&span1"
+echo "zt_lo_db = $&ztlo"
+echo "zt_hi_db = $&zthi"
+echo "span_db = $&span"
 .endc
 .end

@@ -27,7 +27,7 @@ option method=gear reltol=1e-4
 op
 let in = v(in)
 let x = v(xchan.xloops.xfront.x)
-let d = v(xchan.xloops.d)
+let d = v(xchan.d)
 let g2 = v(xchan.xloops.xfollower.g2)
 let s2 = v(xchan.xloops.s2)
 let g8 = v(xchan.xloops.xdrive.g8)
@@ -38,7 +38,7 @@ wrdata startup_op.dat in x d g2 s2 g8 out
 tran 2u 40m 0 20u
 let in = v(in)
 let x = v(xchan.xloops.xfront.x)
-let d = v(xchan.xloops.d)
+let d = v(xchan.d)
 let g2 = v(xchan.xloops.xfollower.g2)
 let s2 = v(xchan.xloops.s2)
 let g8 = v(xchan.xloops.xdrive.g8)
