@@ -65,3 +65,38 @@ cuts the pseudo-resistors by two decades, which moved the low-frequency
 corner of the drive stage into the MHz range. The block testbenches feed the
 1 nA currents with 10 to 100 GOhm in parallel, and the bias cell makes them
 with single long transistors whose output resistance is far higher.
+
+Bias start-up deadlock
+----------------------
+
+The first bias cell made the NMOS cascode gate NC from a PMOS mirror, while
+the PMOS reference took its current through an NMOS cascode gated by NC. At
+ss_cold the channel sat with no current in the first stage for about 10 ms
+and settled only after 15.2 ms, because nothing but leakage broke the loop.
+The NMOS reference is now a stacked pair of diodes that takes its cascode
+gate straight from the IREF pin, so every bias voltage follows from IREF
+alone. Settling at ss_cold fell to 1.9 ms.
+
+First-stage pseudo-resistor replica
+-----------------------------------
+
+With the replica's source on IN, the 1 nA replica current flowed through
+the pseudo-resistor, which moved IN about 0.1 V off X and lowered the
+resistance several times. The replica's source and body now sit on X.
+
+First-stage cascode bias
+------------------------
+
+A PMOS in triode that set the cascode gate VCP left M2 with 0.02 V of
+saturation margin at ff_hot, because its drop rose with temperature while
+Vsg1 fell. An rppd resistor (RCP) replaced it, which gives 0.13 V at ff_hot
+and more than 0.2 V at ss_cold and ff_cold. The stack has only about 0.3 V
+of total room at ff_hot, so 0.2 V on both devices is not possible there.
+
+First-stage sink noise
+----------------------
+
+The noise of the sink's diode reaches X multiplied by the mirror ratio of
+five. A first filter on the sink gate (MNF 10 um long with 0.5 pF) gave an
+input noise of 215 fA/rtHz at tt on the block testbench. MNF at 40 um with
+CF at 1 pF brought it to 178 fA/rtHz.
