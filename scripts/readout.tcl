@@ -1,8 +1,5 @@
 # Readout transimpedance from a transient
-#
-# Usage: tclsh scripts/readout.tcl FILE FREQUENCY CYCLES
-# FILE holds the vectors time, out, iin and x (wrdata with wr_vecnames and
-# wr_singlescale). A relative FILE is taken from SIGNOFF_DIR when that is set.
+# usage: tclsh scripts/readout.tcl FILE FREQUENCY CYCLES
 
 source [file join [file dirname [info script]] waves.tcl]
 
@@ -12,13 +9,12 @@ namespace eval readout {
             error "usage: readout.tcl FILE FREQUENCY CYCLES"
         }
         lassign $arguments path frequency cycles
-        if {[file pathtype $path] eq "relative" && [info exists ::env(SIGNOFF_DIR)]} {
-            set path [file join $::env(SIGNOFF_DIR) $path]
-        }
+        set path [waves::resolve $path]
         if {![string is double -strict $frequency] || ![string is integer -strict $cycles]} {
             error "readout: FREQUENCY must be a number and CYCLES a whole number"
         }
         puts stderr "readout: fitting $cycles cycles at $frequency Hz in $path"
+        # FILE holds time, out, iin and x from wrdata
         set data [waves::read $path]
         set times [waves::column $data time]
         lassign [waves::fundamental $times [waves::column $data out] $frequency $cycles] outAmplitude outPhase
@@ -35,11 +31,5 @@ namespace eval readout {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    if {[catch {readout::main $argv} figures]} {
-        puts stderr "readout: $figures"
-        exit 1
-    }
-    foreach {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
+    waves::command readout readout::main $argv
 }

@@ -1,20 +1,9 @@
 # Start-up settling time
-#
-# Usage: tclsh scripts/settle.tcl OPFILE RAMPFILE TOLERANCE
-# OPFILE holds the operating point and RAMPFILE the transient from the supply
-# ramp, both written by wrdata with wr_vecnames and the same vector names.
-# A relative path is taken from SIGNOFF_DIR when that is set.
+# usage: tclsh scripts/settle.tcl OPFILE RAMPFILE TOLERANCE
 
 source [file join [file dirname [info script]] waves.tcl]
 
 namespace eval settle {
-    proc resolve {path} {
-        if {[file pathtype $path] eq "relative" && [info exists ::env(SIGNOFF_DIR)]} {
-            return [file join $::env(SIGNOFF_DIR) $path]
-        }
-        return $path
-    }
-
     proc main {arguments} {
         if {[llength $arguments] != 3} {
             error "usage: settle.tcl OPFILE RAMPFILE TOLERANCE"
@@ -23,8 +12,9 @@ namespace eval settle {
         if {![string is double -strict $tolerance] || $tolerance <= 0} {
             error "settle: TOLERANCE must be a positive number"
         }
-        set operating [waves::read [resolve $opPath]]
-        set ramp [waves::read [resolve $rampPath]]
+        # both files carry the same node names, the ramp with a time scale
+        set operating [waves::read [waves::resolve $opPath]]
+        set ramp [waves::read [waves::resolve $rampPath]]
         set times [waves::column $ramp time]
         set nodes [lrange [dict keys $ramp] 1 end]
         puts stderr "settle: [llength $nodes] nodes against their operating point, $tolerance V band"
@@ -50,11 +40,5 @@ namespace eval settle {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    if {[catch {settle::main $argv} figures]} {
-        puts stderr "settle: $figures"
-        exit 1
-    }
-    foreach {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
-    }
+    waves::command settle settle::main $argv
 }

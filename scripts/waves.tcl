@@ -142,3 +142,22 @@ proc waves::latest {settleTimes} {
     }
     return $worst
 }
+
+# Take a relative path from the run folder when there is one
+proc waves::resolve {path} {
+    if {[file pathtype $path] eq "relative" && [info exists ::env(SIGNOFF_DIR)]} {
+        return [file join $::env(SIGNOFF_DIR) $path]
+    }
+    return $path
+}
+
+# Run a measurement from the command line and print its figures
+proc waves::command {label main arguments} {
+    if {[catch {$main $arguments} figures]} {
+        puts stderr "$label: $figures"
+        exit 1
+    }
+    foreach {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}

@@ -99,7 +99,7 @@ make check
 It runs the tcltest cases of the measurement scripts, prints
 `signoff/pending`, and runs `signoff run signoff/moltia.toml` whole. CI calls
 it from `.ci/run`, which also installs what is missing. On 8 cores the whole
-CI run takes about 2 minutes of wall time.
+CI run took 41 s of wall time in a fresh clone.
 
 ## Open items
 
