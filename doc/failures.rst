@@ -3,7 +3,9 @@ Design failures
 
 Each entry is a failure met while the channel was designed, with its cause
 and the change that fixed it. Figures are from schematic simulation in
-ngspice at the corner named.
+ngspice at the corner named. The block entries come from the testbenches
+used while each block was designed, which the project does not keep, and
+the bias entry comes from the startup bench of the channel.
 
 Drive stage mirror error
 ------------------------
