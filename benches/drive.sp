@@ -57,10 +57,12 @@ if op_ok
     echo "idd_ua = $&op1.idd_ua"
   else
     echo "error: gain or corner measurement failed"
+    quit 1
   end
 
 else
   echo "error: operating point off, OUT = $&out_dc V, G8 offset = $&gate_error V"
+  quit 1
 end
 .endc
 .end

@@ -39,7 +39,7 @@ caused and the run that now covers it. Every run named here is part of
        4.1 to 4.8 dB against the 6 dB row.
      - serious
      - Span computed as a ((1 - a) RD + R7 + Ro) / (a R7 + Ro), with the
-       follower gain a set near 0.75 by the coupling divider, a wide M5 and
+       follower gain a set near 0.78 by the coupling divider, a wide M5 and
        a low-resistance M7.
      - ``gain_span`` row (``span.span_db``) at every corner.
    * - 4
