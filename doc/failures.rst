@@ -102,3 +102,22 @@ The noise of the sink's diode reaches X multiplied by the mirror ratio of
 five. A first filter on the sink gate (MNF 10 um long with 0.5 pF) gave an
 input noise of 215 fA/rtHz at tt on the block testbench. MNF at 40 um with
 CF at 1 pF brought it to 178 fA/rtHz.
+
+Bias cascode-gate headroom
+--------------------------
+
+At ss_hot (3.0 V, 85 C) the NMOS cascode MN2C under the cascode-gate diode
+MPCB had 0.200 V across it against a Vdsat of 0.332 V, and only 3 mV of
+margin at ss_cold. No row saw it, because MN2 still held the 10 uA and PC
+stayed near its level. The gate of MN2C sits on IREF, so its source stays
+near 1.06 V at ss, and PC must clear that by the Vdsat of MN2C. It must also
+stay below VDD by the VSG of MP0C and the Vdsat of MP0. With MP0C at
+8 um / 1 um (VSG 1.2 V with body effect) the two bounds did not meet at
+3.0 V, and a shorter MPCB alone (4 um / 2 um) moved the fault to MP0 to MP4
+(-0.10 V). MP0C and MP2C to MP4C were widened to 32 um / 1 um, which lowers
+their VSG, and MPCB was shortened to 4 um / 3 um to place PC between the
+two bounds. The worst margins over the five corners and the four crossings
+are now +0.12 V for MN2C (ss_hot), +0.14 V for MP0 to MP4 and +0.26 V for
+the cascodes, from an operating-point deck of the channel on the schematic
+at VCTRL = 1.5 V. Zt, bandwidth, span, drive gain, power and start-up at tt
+and ss_hot did not move. ``make op-margins`` now reports these margins.

@@ -45,12 +45,12 @@ C {lab_pin.sym} 460 440 0 0 {name=l18 sig_type=std_logic lab=PR}
 C {lab_pin.sym} 500 410 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 500 440 0 1 {name=l20 sig_type=std_logic lab=VDD}
 T {unit source, L 2u for matching} 570 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 640 0 0 {name=MP0C model=sg13_hv_pmos spiceprefix=X w=8u l=1u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 640 0 0 {name=MP0C model=sg13_hv_pmos spiceprefix=X w=32u l=1u ng=4 m=1}
 C {lab_pin.sym} 500 670 0 1 {name=l21 sig_type=std_logic lab=PR}
 C {lab_pin.sym} 460 640 0 0 {name=l22 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 500 610 0 1 {name=l23 sig_type=std_logic lab=P0}
 C {lab_pin.sym} 500 640 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {low-voltage cascode} 570 650 0 0 0.2 0.2 {}
+T {low-voltage cascode, W/L 32, low VSG lets PC clear MN2C} 570 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 840 0 0 {name=MN2 model=sg13_hv_nmos spiceprefix=X w=2u l=2u ng=1 m=1}
 C {lab_pin.sym} 500 810 0 1 {name=l25 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 460 840 0 0 {name=l26 sig_type=std_logic lab=NB}
@@ -61,12 +61,12 @@ C {lab_pin.sym} 500 1010 0 1 {name=l29 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 460 1040 0 0 {name=l30 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 500 1070 0 1 {name=l31 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 500 1040 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 40 0 0 {name=MPCB model=sg13_hv_pmos spiceprefix=X w=4u l=5u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 40 0 0 {name=MPCB model=sg13_hv_pmos spiceprefix=X w=4u l=3u ng=1 m=1}
 C {lab_pin.sym} 920 70 0 1 {name=l33 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 880 40 0 0 {name=l34 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 920 10 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 40 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {W/L a fifth of the unit for PC} 990 50 0 0 0.2 0.2 {}
+T {PC midway between MN2C and MP0 limits} 990 50 0 0 0.2 0.2 {}
 T {sinks for IBP pins} 1260 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1320 40 0 0 {name=MN3 model=sg13_hv_nmos spiceprefix=X w=2u l=2u ng=1 m=1}
 C {lab_pin.sym} 1340 10 0 1 {name=l37 sig_type=std_logic lab=N3}
@@ -94,31 +94,34 @@ C {lab_pin.sym} 1760 70 0 1 {name=l53 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 1720 40 0 0 {name=l54 sig_type=std_logic lab=PR}
 C {lab_pin.sym} 1760 10 0 1 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1760 40 0 1 {name=l56 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1740 240 0 0 {name=MP2C model=sg13_hv_pmos spiceprefix=X w=8u l=1u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1740 240 0 0 {name=MP2C model=sg13_hv_pmos spiceprefix=X w=32u l=1u ng=4 m=1}
 C {lab_pin.sym} 1760 270 0 1 {name=l57 sig_type=std_logic lab=IBN_F}
 C {lab_pin.sym} 1720 240 0 0 {name=l58 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 1760 210 0 1 {name=l59 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 1760 240 0 1 {name=l60 sig_type=std_logic lab=VDD}
+T {same as MP0C} 1830 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1740 440 0 0 {name=MP3 model=sg13_hv_pmos spiceprefix=X w=8u l=2u ng=1 m=1}
 C {lab_pin.sym} 1760 470 0 1 {name=l61 sig_type=std_logic lab=P3}
 C {lab_pin.sym} 1720 440 0 0 {name=l62 sig_type=std_logic lab=PR}
 C {lab_pin.sym} 1760 410 0 1 {name=l63 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1760 440 0 1 {name=l64 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1740 640 0 0 {name=MP3C model=sg13_hv_pmos spiceprefix=X w=8u l=1u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1740 640 0 0 {name=MP3C model=sg13_hv_pmos spiceprefix=X w=32u l=1u ng=4 m=1}
 C {lab_pin.sym} 1760 670 0 1 {name=l65 sig_type=std_logic lab=IBN_S}
 C {lab_pin.sym} 1720 640 0 0 {name=l66 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 1760 610 0 1 {name=l67 sig_type=std_logic lab=P3}
 C {lab_pin.sym} 1760 640 0 1 {name=l68 sig_type=std_logic lab=VDD}
+T {same as MP0C} 1830 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1740 840 0 0 {name=MP4 model=sg13_hv_pmos spiceprefix=X w=8u l=2u ng=1 m=1}
 C {lab_pin.sym} 1760 870 0 1 {name=l69 sig_type=std_logic lab=P4}
 C {lab_pin.sym} 1720 840 0 0 {name=l70 sig_type=std_logic lab=PR}
 C {lab_pin.sym} 1760 810 0 1 {name=l71 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1760 840 0 1 {name=l72 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1740 1040 0 0 {name=MP4C model=sg13_hv_pmos spiceprefix=X w=8u l=1u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1740 1040 0 0 {name=MP4C model=sg13_hv_pmos spiceprefix=X w=32u l=1u ng=4 m=1}
 C {lab_pin.sym} 1760 1070 0 1 {name=l73 sig_type=std_logic lab=IBN_D}
 C {lab_pin.sym} 1720 1040 0 0 {name=l74 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 1760 1010 0 1 {name=l75 sig_type=std_logic lab=P4}
 C {lab_pin.sym} 1760 1040 0 1 {name=l76 sig_type=std_logic lab=VDD}
+T {same as MP0C} 1830 1050 0 0 0.2 0.2 {}
 T {nanoampere pseudo-resistor currents} 2100 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2160 40 0 0 {name=MN5 model=sg13_hv_nmos spiceprefix=X w=0.5u l=32u ng=1 m=1}
 C {lab_pin.sym} 2180 10 0 1 {name=l77 sig_type=std_logic lab=NS}
