@@ -26,11 +26,14 @@ set num_threads=1
 op
 let outlo = v(outlo)
 let outhi = v(outhi)
-let offset = 1e3*abs(v(xchanhi.xloops.s2) - v(xchanhi.d))
 if (outlo < 0.8) | (outhi < 0.8) | (outlo > v(vddlo) - 0.2) | (outhi > v(vddhi) - 0.2)
   echo "error: operating point off, OUT $&outlo V and $&outhi V"
   quit 1
 end
+
+* print S2 minus D at the lowest gain
+* Keep the sign, because M7 is fully on there and passes this offset into D as DC current.
+let offset = 1e3*(v(xchanhi.xloops.s2) - v(xchanhi.d))
 echo "s2_offset_mv = $&offset"
 
 * transimpedance at 1 MHz at both ends
