@@ -1,0 +1,79 @@
+# Run folders and reStructuredText tables
+
+namespace eval runs {}
+
+# Read the corner that a signoff run deck was written for
+# Returns a dict with corner (the run folder's name), process, vdd, temp, mos, res and cap, as the deck states them.
+proc runs::conditions {deckPath} {
+    if {![file readable $deckPath]} {
+        error "runs: cannot read $deckPath"
+    }
+    set channel [open $deckPath r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^\* run at ([^,]+), (\S+) V, (\S+) C} $text -> process vdd temp]} {
+        error "runs: $deckPath has no '* run at' line"
+    }
+    set corner [file tail [file dirname $deckPath]]
+    set conditions [dict create corner $corner process $process vdd $vdd temp $temp]
+    foreach {key library} {mos cornerMOShv res cornerRES cap cornerCAP} {
+        if {![regexp -line "^\\.lib \\S*${library}\\.lib (\\S+)" $text -> section]} {
+            error "runs: $deckPath loads no $library section"
+        }
+        dict set conditions $key $section
+    }
+    return $conditions
+}
+
+# The first run deck under a signoff out folder
+proc runs::deck {outFolder} {
+    set decks [lsort [glob -nocomplain -directory $outFolder spec/*/*/run.sp]]
+    if {[llength $decks] == 0} {
+        error "runs: no run deck under $outFolder"
+    }
+    return [lindex $decks 0]
+}
+
+# Quote text for a table cell
+proc runs::escape {text} {
+    string map {\\ \\\\ * \\* ` \\` | \\|} $text
+}
+
+# A list-table with a header row
+proc runs::table {widths header rows} {
+    set lines [list ".. list-table::" "   :header-rows: 1" "   :widths: $widths" ""]
+    foreach row [linsert $rows 0 $header] {
+        set first 1
+        foreach cell $row {
+            set lead [expr {$first ? "   * - " : "     - "}]
+            lappend lines "$lead$cell"
+            set first 0
+        }
+    }
+    lappend lines ""
+    return [join $lines \n]
+}
+
+# Commit and uncommitted design files of the work tree
+proc runs::tree {} {
+    if {[catch {exec git rev-parse --short HEAD} commit]} {
+        error "runs: git cannot name the commit: $commit"
+    }
+    if {[catch {exec git status --porcelain -- xschem spice benches signoff} changes]} {
+        error "runs: git status failed: $changes"
+    }
+    set files [lmap line [split $changes \n] {string range $line 3 end}]
+    return [list $commit [lsearch -all -inline -not $files ""]]
+}
+
+# Sentence on the tree that was simulated
+proc runs::treeSentence {} {
+    lassign [tree] commit files
+    set sentence "The schematics were those of commit $commit"
+    if {[llength $files] == 0} {
+        append sentence " with no uncommitted changes to xschem/, spice/, benches/ or signoff/."
+    } else {
+        append sentence ", with uncommitted changes to [join [lmap file $files {string cat ``$file``}] {, }]."
+    }
+    return $sentence
+}
