@@ -25,6 +25,68 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# corner crossings and operating points, outside CI
+CROSSINGS := ss_cold_hv ff_hot_lv ss_hot_bcs ff_cold_wcs
+CROSSING_BENCHES := startup zt span drive
+OP_CORNERS := tt ss_cold ss_hot ff_cold ff_hot $(CROSSINGS)
+
+.PHONY: crossings op op-margins
+
+# shortest bench of each block at each crossing
+crossings: netlists
+	@rm -rf build/crossings
+	@start=$$(date +%s); \
+	for corner in $(CROSSINGS); do \
+	  mkdir -p build/crossings/$$corner; \
+	  for bench in $(CROSSING_BENCHES); do \
+	    echo "crossings: $$bench at $$corner"; \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner/$$bench -j 2 \
+	      > build/crossings/$$corner/$$bench.log 2>&1; \
+	    echo $$? > build/crossings/$$corner/$$bench.rc; \
+	    cat build/crossings/$$corner/$$bench.log; \
+	  done; \
+	done; \
+	tclsh scripts/crossings.tcl doc/crossings.rst build/crossings $$(( $$(date +%s) - start )) \
+	  "$(CROSSINGS)" "$(CROSSING_BENCHES)"
+
+# every transistor at one corner
+op: netlists
+	@mkdir -p build/op
+	@signoff sim benches/crossings.toml op --corner $(CORNER) --schematic --out build/op/$(CORNER) -j 2 \
+	  > build/op/$(CORNER).log 2>&1 || { cat build/op/$(CORNER).log; exit 1; }
+	@tclsh scripts/op_report.tcl $(CORNER) build/op/$(CORNER)/spec/op/$(CORNER)/run.log \
+	  build/op/$(CORNER)/spec/op/$(CORNER)/cells.spice spice/moltia.spice
+
+# smallest margins at every corner and crossing
+op-margins: netlists
+	@mkdir -p build/op
+	@start=$$(date +%s); \
+	for corner in $(OP_CORNERS); do \
+	  echo "op: $$corner"; \
+	  signoff sim benches/crossings.toml op --corner $$corner --schematic --out build/op/$$corner -j 2 \
+	    > build/op/$$corner.log 2>&1 || { cat build/op/$$corner.log; exit 1; }; \
+	done; \
+	tclsh scripts/op_margins.tcl doc/op_margins.rst build/op $$(( $$(date +%s) - start )) $(OP_CORNERS)
+
+# mismatch samples of span, drive and cp at tt, outside CI
+MISMATCH_BENCHES := span drive cp
+MISMATCH_SAMPLES := 30
+
+.PHONY: mismatch
+
+mismatch: netlists
+	@rm -rf build/mismatch
+	@mkdir -p build/mismatch
+	@start=$$(date +%s); failed=""; \
+	for bench in $(MISMATCH_BENCHES); do \
+	  echo "mismatch: $$bench, $(MISMATCH_SAMPLES) samples at tt"; \
+	  signoff sim benches/mismatch.toml $$bench --corner tt --samples $(MISMATCH_SAMPLES) \
+	    --out build/mismatch/$$bench -j 2 > build/mismatch/$$bench.log 2>&1 || failed="$$failed $$bench"; \
+	  cat build/mismatch/$$bench.log; \
+	done; \
+	echo "mismatch: $$(( $$(date +%s) - start )) s of wall time" | tee build/mismatch/wall.log; \
+	if [ -n "$$failed" ]; then echo "mismatch: signoff sim failed for$$failed"; exit 1; fi
+
 # measurement scripts
 test:
 	@mkdir -p build
