@@ -87,6 +87,33 @@ mismatch: netlists
 	echo "mismatch: $$(( $$(date +%s) - start )) s of wall time" | tee build/mismatch/wall.log; \
 	if [ -n "$$failed" ]; then echo "mismatch: signoff sim failed for$$failed"; exit 1; fi
 
+# drawn first stage, and the neighbour cells that its bench reads as plain subcircuits
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+FRONT_GDS := build/layout/moltia_front.gds
+SUBCKTS := build/subckt/moltia_bias.spice build/subckt/moltia_follower.spice build/subckt/moltia_drive.spice
+
+.PHONY: layout layout-png
+
+layout: $(FRONT_GDS) $(SUBCKTS)
+
+# Magic exits 0 after a script error, so the GDS is removed first and its absence fails the build.
+$(FRONT_GDS): layout/moltia_front.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/moltia_front.tcl < /dev/null > build/layout/magic.log 2>&1; \
+	  status=$$?; grep "^moltia_front:" build/layout/magic.log; \
+	  if [ $$status -ne 0 ] || [ ! -s $@ ] || grep -q "problems occurred\|Error parsing" build/layout/magic.log; then \
+	    cat build/layout/magic.log; rm -f $@; echo "error: Magic did not write $@ cleanly"; exit 1; fi
+
+build/subckt/%.spice: build/netlist/%.spice
+	@mkdir -p $(@D)
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $< > $@
+	@grep -q '^\.subckt ' $@ || { echo "error: no .subckt line in $<"; rm -f $@; exit 1; }
+
+layout-png: $(FRONT_GDS)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
+	  -rd gds=$(FRONT_GDS) -rd png=doc/moltia_front_layout.png -r layout/plot.py
+
 # measurement scripts
 test:
 	@mkdir -p build
@@ -95,17 +122,19 @@ test:
 	     END { if (!found) { print "error: tcltest printed no summary"; exit 1 } \
 	           printf "tcltest: %d passed, %d failed\n", passed, failed; exit (failed > 0 || total == 0) }' build/tests.log
 
-# whole sign-off run
-signoff: netlists
-	signoff run $(CONFIG)
+# whole sign-off run, the channel and then the drawn first stage
+FRONT_CONFIG := signoff/moltia_front.toml
+
+signoff: netlists layout
+	@status=0; signoff run $(CONFIG) || status=1; signoff run $(FRONT_CONFIG) || status=1; exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: test netlists
+check: test netlists layout
 	$(MAKE) pending
-	signoff run $(CONFIG)
+	@status=0; signoff run $(CONFIG) || status=1; signoff run $(FRONT_CONFIG) || status=1; exit $$status
 
 clean:
 	rm -rf build

@@ -104,18 +104,6 @@ C {sg13g2_pr/cap_cmim.sym} 1640 440 0 0 {name=CF model=cap_cmim w=25.8u l=25.8u 
 C {lab_pin.sym} 1640 410 0 1 {name=l63 sig_type=std_logic lab=VBF}
 C {lab_pin.sym} 1640 470 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {with MNF, filters MND noise} 1580 478 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2720 0 0 0 {name=CWIN model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2720 -30 0 1 {name=l65 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 2720 30 0 1 {name=l66 sig_type=std_logic lab=VSS}
-T {IN wiring} 2660 38 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2720 220 0 0 {name=CWX model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2720 190 0 1 {name=l67 sig_type=std_logic lab=X}
-C {lab_pin.sym} 2720 250 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {X wiring} 2660 258 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2720 440 0 0 {name=CWD model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2720 410 0 1 {name=l69 sig_type=std_logic lab=D}
-C {lab_pin.sym} 2720 470 0 1 {name=l70 sig_type=std_logic lab=VSS}
-T {D wiring} 2660 478 0 0 0.2 0.2 {}
 T {cascode gate} 140 -110 0 0 0.3 0.3 {}
 T {input branch} 500 -110 0 0 0.3 0.3 {}
 T {replica and load} 860 -110 0 0 0.3 0.3 {}
@@ -123,7 +111,6 @@ T {sink bias} 1220 -110 0 0 0.3 0.3 {}
 T {filter, VGR replica} 1580 -110 0 0 0.3 0.3 {}
 T {pseudo-resistor} 1940 -110 0 0 0.3 0.3 {}
 T {C1 and C2} 2300 -110 0 0 0.3 0.3 {}
-T {wire loads} 2660 -110 0 0 0.3 0.3 {}
 C {iopin.sym} -100 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -100 40 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -100 80 0 0 {name=p3 lab=IN}
