@@ -21,7 +21,9 @@ CL OUT 0 2p
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-option method=gear reltol=1e-4
+* Raise chgtol, because the extracted first stage has a transistor per finger
+* and the default charge tolerance made the ramp 20 times slower at tt.
+option method=gear reltol=1e-4 chgtol=3e-14
 
 * operating point at full supply
 op
