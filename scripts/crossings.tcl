@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] runs.tcl]
 namespace eval crossings {
     # block and reason for each bench
     variable benches {
-        startup {moltia_bias {The bias block has no bench of its own, and start-up from a supply ramp is where a cascoded, self-biased mirror fails first. Its row holds at every corner, unlike the power row, and the 40 ms transient takes about 20 s.}}
+        startup {moltia_bias {The bias block has no bench of its own, and start-up from a supply ramp is where a cascoded, self-biased mirror fails first. Its row holds at every corner, unlike the power row, and the 40 ms transient takes about half a minute.}}
         zt      {moltia_front {One AC sweep of the channel at the highest gain gives the transimpedance and bandwidth that the first stage sets. signoff adds its 12 mismatch samples at the crossing.}}
         span    {moltia_follower {One operating point and one AC point at 1 MHz, at both ends of the gain pin, where the follower and M7 set the span.}}
         drive   {moltia_drive {The drive stage alone into the 2 pF electrode, one AC sweep.}}
@@ -46,7 +46,7 @@ proc crossings::readLog {logPath rcPath bench corner} {
     set lines [split [string trim [read $channel]] \n]
     close $channel
 
-    set result [dict create rc $rc failure "" figures {} rows {}]
+    set result [dict create rc $rc failure "" figures {} rows {} schematic ""]
     set prefix "$bench $corner"
     foreach line $lines {
         if {[string first "$prefix: " $line] == 0 || [string first "$prefix " $line] == 0} {
@@ -65,6 +65,8 @@ proc crossings::readLog {logPath rcPath bench corner} {
             }
         } elseif {[regexp {^row (\S+), (.*)$} $line -> row verdict]} {
             dict lappend result rows $row $verdict
+        } elseif {[regexp {^Not a sign-off\. Schematic of ([^;]+);} $line -> cells]} {
+            dict set result schematic $cells
         }
     }
 
@@ -79,6 +81,8 @@ proc crossings::readLog {logPath rcPath bench corner} {
         }
     } elseif {[llength [dict get $result rows]] == 0} {
         error "crossings: $logPath has no row verdicts for $bench at $corner"
+    } elseif {[dict get $result schematic] eq ""} {
+        error "crossings: $logPath does not say which cells were simulated from their schematics"
     } elseif {$rc != 0 && $missed == 0 && [dict get $result failure] eq ""} {
         dict set result failure "signoff exited with status $rc although every row was met"
     }
@@ -95,8 +99,9 @@ Do not edit it by hand. Rerun the target instead." ""
     lappend lines "The locked corners pair slow transistors with the low supply and the kit's worst-case passives,\
 and fast transistors with the high supply and best-case passives.\
 The crossings below pair them the other way round.\
-At each of them the shortest bench of every block was run once on the schematic netlists with\
-``signoff sim benches/crossings.toml BENCH --corner CROSSING``.\
+At each of them the shortest bench of every block was run once with\
+``signoff sim benches/crossings.toml BENCH --corner CROSSING``,\
+on the schematics of the cells that the bench table names and on the extracted layout of every drawn cell.\
 ``benches/crossings.toml`` lies outside ``signoff/``, so CI never runs it." ""
     lappend lines "Every verdict and figure below is copied as signoff printed it.\
 The verdicts name the specification's limits, and a row limited to the typical corner is judged here too\
@@ -117,9 +122,11 @@ because ``signoff sim`` judges each row at the corner it is given." ""
     set rows {}
     foreach bench $benchNames {
         lassign [dict get $benches $bench] block reason
-        lappend rows [list $block ``$bench`` $reason]
+        set schematic [lsort -unique [lmap corner $crossingNames {dict get $results $corner $bench schematic}]]
+        set schematic [lsearch -all -inline -not $schematic ""]
+        lappend rows [list $block ``$bench`` $reason [runs::escape [join $schematic "; "]]]
     }
-    lappend lines [runs::table "18 10 72" {block bench "why it was chosen"} $rows]
+    lappend lines [runs::table "16 10 52 22" {block bench "why it was chosen" "simulated from the schematic"} $rows]
 
     # verdicts
     lappend lines "Row verdicts" "------------" ""

@@ -43,6 +43,14 @@ test crossings-failed {a bench that did not run keeps signoff's message} -body {
     list [dict get $result failure] [dict get $result figures]
 } -result {{ngspice: Error: no such vector out; see build/crossings/hot_lv/zt/spec/zt/hot_lv/run.log} {}}
 
+test crossings-schematic {the cells simulated from their schematics are kept} -body {
+    dict get [readCase cold_hv/drive drive cold_hv] schematic
+} -result {moltia_drive}
+
+test crossings-unstated {a log that does not name its schematic cells fails} -body {
+    readCase unstated drive cold_hv
+} -returnCodes error -match glob -result {*which cells were simulated*}
+
 test crossings-truncated {a summary with figures left out fails} -body {
     readCase truncated zt cold_hv
 } -returnCodes error -match glob -result {*left 3 figures out*}
