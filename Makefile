@@ -9,7 +9,7 @@ CORNER ?= tt
 
 .PHONY: all netlists sim test signoff pending check clean
 
-all: netlists
+all: netlists layout
 	signoff sim $(CONFIG) zt --corner tt
 	signoff sim $(CONFIG) readout_q210 --corner tt
 
@@ -22,7 +22,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@test -s $@ || { echo "error: xschem wrote no netlist for $*"; exit 1; }
 
 # one bench at one corner
-sim: netlists
+sim: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # corner crossings and operating points, outside CI
@@ -33,7 +33,7 @@ OP_CORNERS := tt ss_cold ss_hot ff_cold ff_hot $(CROSSINGS)
 .PHONY: crossings op op-margins
 
 # shortest bench of each block at each crossing
-crossings: netlists
+crossings: netlists layout
 	@rm -rf build/crossings
 	@start=$$(date +%s); \
 	for corner in $(CROSSINGS); do \
@@ -74,7 +74,7 @@ MISMATCH_SAMPLES := 30
 
 .PHONY: mismatch
 
-mismatch: netlists
+mismatch: netlists layout
 	@rm -rf build/mismatch
 	@mkdir -p build/mismatch
 	@start=$$(date +%s); failed=""; \
