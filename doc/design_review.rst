@@ -3,8 +3,10 @@ Plan review
 
 The plan of the channel was reviewed before any design work, by reading and
 hand calculation only. A second reading of the plan and the specification
-added one more case later. The table gives each failing case, the change it
-caused and the run that now covers it. Every run named here is part of
+added case 8 later, and a reading of the channel's operating points and
+gain law at the five corners, once it simulated, added cases 9 and 10.
+The table gives each failing case, the change it caused and the run that
+now covers it. Every run named here is part of
 ``signoff run signoff/moltia.toml`` unless the table says otherwise.
 
 .. list-table::
@@ -74,7 +76,34 @@ caused and the run that now covers it. Every run named here is part of
      - No sign-off configuration requires DRC and LVS of the drawn first
        stage, so a spacing error or a wrong well tie would pass.
      - serious
-     - Not built yet. The drawn first stage gets a configuration of kind
-       analog of its own, which requires zero DRC errors and an LVS match,
-       and the channel rows then simulate its extracted netlist.
-     - Listed in ``signoff/pending`` until the layout exists.
+     - The first stage is drawn by ``layout/moltia_front.tcl`` and has a
+       configuration of kind analog of its own, which requires zero DRC
+       errors and an LVS match, and every channel row simulates its
+       extracted netlist.
+     - ``signoff run signoff/moltia_front.toml`` (drc, lvs, the
+       ``front_crossover`` row and two planted faults caught by lvs), and
+       the channel rows of ``signoff/moltia.toml``.
+   * - 9
+     - At ss_hot the NMOS cascode MN2C of the bias block, under the
+       cascode-gate diode MPCB, leaves saturation (Vds 0.20 V against a
+       Vdsat of 0.33 V). MPCB at 4 um / 5 um eats the headroom of its own
+       branch at 3.0 V. PC still comes out near right, so no row sees it.
+     - serious
+     - MP0C and MP2C to MP4C widened to 32 um / 1 um for a lower VSG, and
+       MPCB shortened to 4 um / 3 um, which places PC between the bounds
+       that MN2C and MP0 set. MN2C now has 0.121 V of margin at ss_hot.
+     - ``make op-margins`` at the five corners and four crossings, outside
+       CI (``doc/op_margins.rst``).
+   * - 10
+     - The gain pin acts only above about 2.3 V. Zt at 1 MHz stays within
+       0.1 dB from VCTRL = 1.5 V up to 2.3 V at tt (2.4 V at ss_hot,
+       2.1 V at ff_cold). It then falls by about 8 dB within the next
+       0.6 V, and by 9.2 dB in all at 3.3 V at tt, because the source of
+       M7 sits at the level of D and its threshold with body effect is
+       near 0.9 V.
+     - minor
+     - None, because the span row holds at every corner. The datasheet,
+       not written yet, is to state where the pin acts.
+     - ``signoff sim signoff/moltia.toml zt --corner tt,ss_hot,ff_cold
+       --at vctrl_lo=1.5,...,3.3 --samples 0`` (extracted first stage),
+       outside CI. The datasheet curve of Zt against VCTRL is not made yet.

@@ -121,3 +121,48 @@ are now +0.12 V for MN2C (ss_hot), +0.14 V for MP0 to MP4 and +0.26 V for
 the cascodes, from an operating-point deck of the channel on the schematic
 at VCTRL = 1.5 V. Zt, bandwidth, span, drive gain, power and start-up at tt
 and ss_hot did not move. ``make op-margins`` now reports these margins.
+
+First-stage layout rules
+------------------------
+
+Magic's own DRC stopped the first drafts of ``layout/moltia_front.tcl``
+before KLayout's deck was run, which then found no error. The n-well ended
+0.6 um beyond the high-voltage tap ring where 0.62 um is needed (NW.e1), and
+is now drawn 0.7 um out. A Metal4 to Metal5 via stood inside the plate
+margin of CF (MIM.i), so the plate is extended out to the VSS trunk and the
+via placed there. The TopMetal1 tab to VBF was narrower than 1.64 um
+(TM1.a) and is now as wide as the top plate of CF. Several Metal2 shapes
+were under the minimum area (M2.d): the gate pads of the 0.45 um input
+devices, the 0.5 um strips of MPA, MPB and MNF, the RCP pads and 0.3 um via
+landings. The input devices now take no gate via from the generator, the
+strips are widened away from the gate and landings are 0.4 um. Via landings
+that stood 0.05 um outside their Metal3 buses left notches (M3.b) and are
+now flush with the buses.
+
+First-stage layout grid
+-----------------------
+
+Magic reported 30 problems while writing the GDS, because vias placed at
+label centres fell on a half grid and came out 0.195 um wide. The script
+now places each via from the label's corner.
+
+First-stage LVS against the wire loads
+--------------------------------------
+
+The first LVS run of the drawn stage failed, because the schematic still
+held the estimated wire loads CWIN, CWX and CWD as capacitors. They were
+removed from the schematic, since the extraction now gives those loads.
+The extracted wiring adds 3.6 fF from FB to X, beside C1, and 82.7 fF from
+X to VSS. Zt at 1 MHz moved by -0.06 dB at tt (``signoff sim`` of the zt
+bench, schematic without wire loads against extracted stage).
+
+Start-up bench on the extracted stage
+-------------------------------------
+
+With the extracted first stage the start-up bench took 435 s at tt in
+place of 19 s, because the extraction writes every finger as a transistor
+of its own (16 each for M2 and M2r) and the supply ramp crawled at the
+default charge tolerance. Raising chgtol to 3e-14 brought the run back to
+33 s, and the settling time moved from 1.360 ms to 1.348 ms. A larger
+abstol would have worked too, but it would blur the picoampere currents of
+the pseudo-resistor replicas.
