@@ -108,6 +108,27 @@ proc ring {kind x1 y1 x2 y2 {width 0.6}} {
     tap $kind [expr {$x2 - $width}] $y1 $x2 $y2
 }
 
+# strap each single-finger device's drain and source to its row bus
+proc strap {buses devices} {
+    foreach {name d s} $devices {
+        foreach x [strips $name 1] net [list $d $s] {
+            lassign [dict get $buses $net] y1 y2
+            via via2 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}] 0 0.05
+        }
+    }
+}
+
+# join a row's gates on Metal1, and its diode's gate to the top of its drain bus
+proc gates {first last diode top} {
+    lassign [term $first G] xa y
+    lassign [term $last G] xe y
+    rect metal1 [expr {$xa - 0.3}] [expr {$y - 0.105}] [expr {$xe + 0.3}] [expr {$y + 0.105}]
+    lassign [term $diode G] x y
+    via via2 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}] 0
+    rect metal3 [expr {$x - 0.25}] [expr {$top - 0.1}] [expr {$x + 0.25}] [expr {$y + 0.2}]
+    return [list $xe $y]
+}
+
 # Capacitor array
 puts "moltia_front: C1 and C2 array"
 
@@ -448,18 +469,8 @@ foreach {net ends} $n2 {
     lassign $ends y1 y2
     rect metal3 5.9 $y1 [dict get {X 72.44 NS 20.6 VBN 22.3 IBN 24.3} $net] $y2
 }
-foreach {name d s} {XMN2a X NS XMN2b X NS XMNC IBN VBN XMN2c X NS XMN2d X NS XMN2e X NS} {
-    foreach x [strips $name 1] net [list $d $s] {
-        lassign [dict get $n2 $net] y1 y2
-        via via2 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}] 0 0.05
-    }
-}
-lassign [term XMN2a G] gxa gy
-lassign [term XMN2e G] gxe gy
-rect metal1 [expr {$gxa - 0.3}] [expr {$gy - 0.105}] [expr {$gxe + 0.3}] [expr {$gy + 0.105}]
-lassign [term XMNC G] gx gy
-via via2 [expr {$gx - 0.15}] [expr {$gy - 0.1}] [expr {$gx + 0.15}] [expr {$gy + 0.1}] 0
-rect metal3 [expr {$gx - 0.25}] [expr {[lindex [dict get $n2 IBN] 1] - 0.1}] [expr {$gx + 0.25}] [expr {$gy + 0.2}]
+strap $n2 {XMN2a X NS XMN2b X NS XMNC IBN VBN XMN2c X NS XMN2d X NS XMN2e X NS}
+gates XMN2a XMN2e XMNC [lindex [dict get $n2 IBN] 1]
 via via3 [expr {$xtrunk - 0.25}] [expr {[lindex [dict get $n2 X] 0] + 0.05}] \
     [expr {$xtrunk + 0.25}] [expr {[lindex [dict get $n2 X] 1] - 0.05}] 0.05 0.05
 
@@ -471,12 +482,7 @@ foreach {net ends} $n1 {
     lassign $ends y1 y2
     rect metal3 [expr {$net eq "VSS" ? [lindex $vss 0] : 5.9}] $y1 25.3 $y2
 }
-foreach {name d s} {XMN1a NS VSS XMN1b NS VSS XMN1c NS VSS XMN1d NS VSS XMN1e NS VSS XMND VBN VSS} {
-    foreach x [strips $name 1] net [list $d $s] {
-        lassign [dict get $n1 $net] y1 y2
-        via via2 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}] 0 0.05
-    }
-}
+strap $n1 {XMN1a NS VSS XMN1b NS VSS XMN1c NS VSS XMN1d NS VSS XMN1e NS VSS XMND VBN VSS}
 lassign [dict get $n1 VSS] y1 y2
 via via1 [expr {$nleft + 0.1}] [expr {$y1 + 0.05}] [expr {$nleft + 0.5}] [expr {$y2 - 0.05}]
 via via2 [expr {$nleft + 0.1}] [expr {$y1 + 0.05}] [expr {$nleft + 0.5}] [expr {$y2 - 0.05}] 0.05 0.05
@@ -492,12 +498,7 @@ foreach {net xr} [list NS $nsriser VBN $vbnriser] {
 }
 
 # join the MN1 gates, and the MND gate to its drain
-lassign [term XMN1a G] gxa gy
-lassign [term XMN1e G] gxe gy
-rect metal1 [expr {$gxa - 0.3}] [expr {$gy - 0.105}] [expr {$gxe + 0.3}] [expr {$gy + 0.105}]
-lassign [term XMND G] gx gy
-via via2 [expr {$gx - 0.15}] [expr {$gy - 0.1}] [expr {$gx + 0.15}] [expr {$gy + 0.1}] 0
-rect metal3 [expr {$gx - 0.25}] [expr {[lindex [dict get $n1 VBN] 1] - 0.1}] [expr {$gx + 0.25}] [expr {$gy + 0.2}]
+lassign [gates XMN1a XMN1e XMND [lindex [dict get $n1 VBN] 1]] gxe gy
 
 # run VBF under MNF: MN1 gates, MNF source, CF
 set vbf1 83.45

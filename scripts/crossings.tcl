@@ -31,20 +31,11 @@ proc crossings::figures {text} {
 # Read what signoff printed for one bench at one crossing
 # Returns a dict with rc, failure (empty unless the bench failed), figures ({label name value ...}) and rows ({row verdict ...}).
 proc crossings::readLog {logPath rcPath bench corner} {
-    foreach path [list $logPath $rcPath] {
-        if {![file readable $path]} {
-            error "crossings: cannot read $path"
-        }
-    }
-    set channel [open $rcPath r]
-    set rc [string trim [read $channel]]
-    close $channel
+    set rc [string trim [runs::slurp crossings $rcPath]]
     if {![string is integer -strict $rc]} {
         error "crossings: $rcPath holds no exit status"
     }
-    set channel [open $logPath r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [split [string trim [runs::slurp crossings $logPath]] \n]
 
     set result [dict create rc $rc failure "" figures {} rows {} schematic ""]
     set prefix "$bench $corner"

@@ -1,6 +1,8 @@
 # Operating-point report
 # usage: tclsh scripts/op_report.tcl CORNER RUNLOG CELLS CHANNEL
 
+source [file join [file dirname [info script]] runs.tcl]
+
 namespace eval opreport {
     variable quantities {ids vgs vds vdss}
     variable ends {lo hi}
@@ -23,12 +25,7 @@ namespace eval opreport {
 proc opreport::parse {path} {
     variable quantities
     variable ends
-    if {![file readable $path]} {
-        error "op: cannot read $path"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [runs::slurp op $path] \n]
 
     set levels {}
     set devices {}
@@ -86,12 +83,7 @@ proc opreport::parse {path} {
 
 # Join continuation lines and drop comments of a SPICE file
 proc opreport::spiceLines {path} {
-    if {![file readable $path]} {
-        error "op: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [runs::slurp op $path]
     set lines {}
     foreach line [split $text \n] {
         set line [string trim $line]

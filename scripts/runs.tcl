@@ -2,15 +2,21 @@
 
 namespace eval runs {}
 
+# Read a whole file, naming the caller's script when it is missing
+proc runs::slurp {who path} {
+    if {![file readable $path]} {
+        error "$who: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Read the corner that a signoff run deck was written for
 # Returns a dict with corner (the run folder's name), process, vdd, temp, mos, res and cap, as the deck states them.
 proc runs::conditions {deckPath} {
-    if {![file readable $deckPath]} {
-        error "runs: cannot read $deckPath"
-    }
-    set channel [open $deckPath r]
-    set text [read $channel]
-    close $channel
+    set text [slurp runs $deckPath]
     if {![regexp -line {^\* run at ([^,]+), (\S+) V, (\S+) C} $text -> process vdd temp]} {
         error "runs: $deckPath has no '* run at' line"
     }
