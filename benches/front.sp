@@ -1,38 +1,22 @@
 moltia first-stage loop crossover
 
+.include spice/moltia.spice
 .include benches/fixture.spice
 .include build/subckt/moltia_bias.spice
 .include build/subckt/moltia_follower.spice
 .include build/subckt/moltia_drive.spice
 
-* Loop gain by Tian's double injection, opened between IN and FB, with
-* Middlebrook's combination T = (Tv Ti - 1) / (Tv + Ti + 2). The first stage
-* is biased by moltia_bias and loaded by the follower and the drive stage.
+* Loop gain by Tian's double injection, with Middlebrook's combination
+* T = (Tv Ti - 1) / (Tv + Ti + 2). The first stage is biased by moltia_bias
+* and loaded by the follower and the drive stage, as in the channel.
 
-* blocks at the highest gain, Cp 200 fF
+* channel at the highest gain, Cp 200 fF, opened between IN and FB
 Xsupply VDD IREF VCTRL supply vctrl={vctrl_lo}
 Xres 0 SENSE resonator f0=1.147e6 q=2100 rm=1.2e6 c0=210e-18
 VSENSE SENSE IN 0
 CP IN 0 200f
-Xbias VDD 0 IREF IBN_F IBP_F IPR_F IBN_S IBP_S IPR_S IBN_D IPR_D moltia_bias
-Xfront VDD 0 IN FB D IBN_F IBP_F IPR_F moltia_front
-Xfollower VDD 0 D D S2 VCTRL IBN_S IBP_S IPR_S moltia_follower
-Xdrive VDD 0 S2 OUT IBN_D IPR_D moltia_drive
+Xchan VDD 0 IREF IN FB D D OUT VCTRL moltia_loops
 CL OUT 0 2p
-
-* channel wire loads between blocks
-XWIN IN 0 cparasitic C=4f
-XWD D 0 cparasitic C=8f
-XWS2 S2 0 cparasitic C=8f
-XWOUT OUT 0 cparasitic C=10f
-XWNF IBN_F 0 cparasitic C=15f
-XWPF IBP_F 0 cparasitic C=15f
-XWRF IPR_F 0 cparasitic C=15f
-XWNS IBN_S 0 cparasitic C=15f
-XWPS IBP_S 0 cparasitic C=15f
-XWRS IPR_S 0 cparasitic C=15f
-XWND IBN_D 0 cparasitic C=15f
-XWRD IPR_D 0 cparasitic C=15f
 
 * loop junction
 VP IN FB DC 0 AC 1
