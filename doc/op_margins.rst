@@ -3,7 +3,7 @@ Operating-point margins
 
 ``make op-margins`` wrote this page from the runs it keeps in ``build/op/``. Do not edit it by hand. Rerun the target instead.
 
-Every transistor of the channel must be saturated, apart from the few listed below. ``benches/op.sp`` feeds the channel as the zt bench does and takes one operating point on the schematic netlists, with one copy of the channel at each end of the gain pin (VCTRL 1.5 V and 3.3 V). The margin is Vds - Vdsat, with Vdsat the PSP model's ``vdss``. PSP reports PMOS values with the signs that make the margin positive in saturation. These values were checked once by hand against the node voltages at tt, for ``xbias.xmn2c``, ``xbias.xmpcb``, ``xfront.xm2`` and the reversed pseudo-resistor ``xfront.xmpa``, and the target does not repeat that check. You can print every device at one corner with ``make op CORNER=name``.
+Every transistor of the channel must be saturated, apart from the few listed below. ``benches/op.sp`` feeds the channel as the zt bench does and takes one operating point on the schematic netlists, with one copy of the channel at each end of the gain pin (VCTRL 1.5 V and 3.3 V). The margin is Vds - Vdsat, with Vdsat the PSP model's ``vdss``. PSP reports PMOS values with the signs that make the margin positive in saturation. These values were compared once with the node voltages at tt, for ``xbias.xmn2c``, ``xbias.xmpcb``, ``xfront.xm2`` and the reversed pseudo-resistor ``xfront.xmpa``, and the target does not repeat that comparison. You can print every device at one corner with ``make op CORNER=name``.
 
 Smallest margins
 ----------------
@@ -230,4 +230,4 @@ Devices that need not be saturated
    * - ``xdrive.xmpb``
      - M8 gate pseudo-resistor, Vds near 0
 
-The runs took 16 s of wall time, one after another with ``-j 2`` each. The schematics were those of commit 8c98b9f with no uncommitted changes to xschem/, spice/, benches/ or signoff/.
+The runs took 16 s of wall time, one after another with ``-j 2`` each. The schematics were those of commit 144b101 with no uncommitted changes to xschem/, spice/, benches/ or signoff/.

@@ -23,8 +23,8 @@ Do not edit it by hand. Rerun the target instead." ""
 with one copy of the channel at each end of the gain pin (VCTRL 1.5 V and 3.3 V).\
 The margin is Vds - Vdsat, with Vdsat the PSP model's ``vdss``.\
 PSP reports PMOS values with the signs that make the margin positive in saturation.\
-These values were checked once by hand against the node voltages at tt, for ``xbias.xmn2c``, ``xbias.xmpcb``,\
-``xfront.xm2`` and the reversed pseudo-resistor ``xfront.xmpa``, and the target does not repeat that check.\
+These values were compared once with the node voltages at tt, for ``xbias.xmn2c``, ``xbias.xmpcb``,\
+``xfront.xm2`` and the reversed pseudo-resistor ``xfront.xmpa``, and the target does not repeat that comparison.\
 You can print every device at one corner with ``make op CORNER=name``." ""
 
     # smallest margins
