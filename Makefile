@@ -29,6 +29,7 @@ sim: netlists layout
 CROSSINGS := ss_cold_hv ff_hot_lv ss_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := startup zt span drive
 OP_CORNERS := tt ss_cold ss_hot ff_cold ff_hot $(CROSSINGS)
+OP_SIM := signoff sim benches/crossings.toml op --schematic -j 2
 
 .PHONY: crossings op op-margins
 
@@ -52,7 +53,7 @@ crossings: netlists layout
 # every transistor at one corner
 op: netlists
 	@mkdir -p build/op
-	@signoff sim benches/crossings.toml op --corner $(CORNER) --schematic --out build/op/$(CORNER) -j 2 \
+	@$(OP_SIM) --corner $(CORNER) --out build/op/$(CORNER) \
 	  > build/op/$(CORNER).log 2>&1 || { cat build/op/$(CORNER).log; exit 1; }
 	@tclsh scripts/op_report.tcl $(CORNER) build/op/$(CORNER)/spec/op/$(CORNER)/run.log \
 	  build/op/$(CORNER)/spec/op/$(CORNER)/cells.spice spice/moltia.spice
@@ -63,7 +64,7 @@ op-margins: netlists
 	@start=$$(date +%s); \
 	for corner in $(OP_CORNERS); do \
 	  echo "op: $$corner"; \
-	  signoff sim benches/crossings.toml op --corner $$corner --schematic --out build/op/$$corner -j 2 \
+	  $(OP_SIM) --corner $$corner --out build/op/$$corner \
 	    > build/op/$$corner.log 2>&1 || { cat build/op/$$corner.log; exit 1; }; \
 	done; \
 	tclsh scripts/op_margins.tcl doc/op_margins.rst build/op $$(( $$(date +%s) - start )) $(OP_CORNERS)
@@ -134,7 +135,7 @@ pending:
 
 check: test netlists layout
 	$(MAKE) pending
-	@status=0; signoff run $(CONFIG) || status=1; signoff run $(FRONT_CONFIG) || status=1; exit $$status
+	$(MAKE) signoff
 
 clean:
 	rm -rf build
