@@ -7,9 +7,9 @@ CONFIG := signoff/moltia.toml
 BENCH ?= zt
 CORNER ?= tt
 
-.PHONY: all netlists sim test signoff pending check clean
+.PHONY: all netlists model sim test signoff pending check clean
 
-all: netlists layout
+all: netlists layout model
 	signoff sim $(CONFIG) zt --corner tt
 	signoff sim $(CONFIG) readout_q210 --corner tt
 
@@ -21,8 +21,18 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o $(@D) $<
 	@test -s $@ || { echo "error: xschem wrote no netlist for $*"; exit 1; }
 
+# Verilog-A model of the channel
+MODEL_OSDI := build/model/moltia.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/moltia.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+	@test -s $@ || { echo "error: openvaf wrote no $@"; exit 1; }
+
 # one bench at one corner
-sim: netlists layout
+sim: netlists layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # corner crossings and operating points, outside CI
@@ -88,6 +98,33 @@ mismatch: netlists layout
 	echo "mismatch: $$(( $$(date +%s) - start )) s of wall time" | tee build/mismatch/wall.log; \
 	if [ -n "$$failed" ]; then echo "mismatch: signoff sim failed for$$failed"; exit 1; fi
 
+# datasheet curves and pictures, outside CI
+DATASHEET_CONFIG := benches/datasheet.toml
+DATASHEET_RUNS := zt_frequency:tt zt_vctrl:tt,ss_cold,ss_hot,ff_cold,ff_hot noise_frequency:tt oscillator:tt
+DATASHEET_PLOTS := zt_frequency zt_vctrl noise oscillator_startup
+
+.PHONY: datasheet
+
+# Every run and plot is tried, so one failure does not hide another, and the target fails at the end.
+datasheet: netlists layout model
+	@command -v gnuplot > /dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
+	@mkdir -p build/datasheet
+	@start=$$(date +%s); failed=""; \
+	for run in $(DATASHEET_RUNS); do \
+	  bench=$${run%%:*}; corners=$${run#*:}; \
+	  echo "datasheet: $$bench at $$corners"; \
+	  signoff sim $(DATASHEET_CONFIG) $$bench --corner $$corners --out build/datasheet/$$bench -j 2 \
+	    > build/datasheet/$$bench.log 2>&1 || failed="$$failed $$bench"; \
+	  cat build/datasheet/$$bench.log; \
+	done; \
+	for plot in $(DATASHEET_PLOTS); do \
+	  echo "datasheet: doc/$$plot.png"; \
+	  gnuplot doc/plots/$$plot.gp || failed="$$failed $$plot.png"; \
+	done; \
+	$(MAKE) --no-print-directory layout-png || failed="$$failed layout-png"; \
+	echo "datasheet: $$(( $$(date +%s) - start )) s of wall time" | tee build/datasheet/wall.log; \
+	if [ -n "$$failed" ]; then echo "datasheet: failed for$$failed"; exit 1; fi
+
 # drawn first stage, and the neighbour cells that its bench reads as plain subcircuits
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 FRONT_GDS := build/layout/moltia_front.gds
@@ -126,14 +163,14 @@ test:
 # whole sign-off run, the channel and then the drawn first stage
 FRONT_CONFIG := signoff/moltia_front.toml
 
-signoff: netlists layout
+signoff: netlists layout model
 	@status=0; signoff run $(CONFIG) || status=1; signoff run $(FRONT_CONFIG) || status=1; exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: test netlists layout
+check: test netlists layout model
 	$(MAKE) pending
 	$(MAKE) signoff
 
