@@ -62,9 +62,16 @@ now covers it. Every run named here is part of
        OUT.
      - minor
      - Readout benches keep X under 50 mV peak. The model's amplitude limit
-       sits at X.
-     - ``readout_q2100.x_peak_mv`` and ``readout_q210.x_peak_mv``. The model
-       is not written yet.
+       sits at X. The block transient of the model bench later measured
+       0.61 to 0.82 V of room above the DC level of X and 0.72 to 0.78 V
+       below it over the corners, far more than the planned 0.12 V. X
+       therefore clips only near 3 V peak-to-peak at OUT, about where the
+       drive stage does, and the replica M1r, which has its own cascode,
+       keeps following IN while X is clipped. The model bounds X at the
+       measured room and the current of M8 at the measured output levels.
+     - ``readout_q2100.x_peak_mv`` and ``readout_q210.x_peak_mv``, and
+       ``model.xhi_mv`` and ``model.xlo_mv`` of the model bench at every
+       corner. The ``oscillator`` bench runs the model into both limits.
    * - 7
      - The Q 2100 readout from rest needs about 3 ms of simulated time.
      - minor
@@ -102,8 +109,10 @@ now covers it. Every run named here is part of
        M7 sits at the level of D and its threshold with body effect is
        near 0.9 V.
      - minor
-     - None, because the span row holds at every corner. The datasheet,
-       not written yet, is to state where the pin acts.
-     - ``signoff sim signoff/moltia.toml zt --corner tt,ss_hot,ff_cold
-       --at vctrl_lo=1.5,...,3.3 --samples 0`` (extracted first stage),
-       outside CI. The datasheet curve of Zt against VCTRL is not made yet.
+     - None, because the span row holds at every corner. The datasheet
+       states where the pin acts at each corner, and that VCTRL must stay
+       at or below 2.0 V for the highest gain at every corner (the knee is
+       lowest at ff_hot).
+     - The ``zt_vctrl`` bench of ``benches/datasheet.toml`` at the five
+       corners, run by ``make datasheet`` outside CI (extracted first
+       stage), and the curve of Zt against VCTRL in ``doc/datasheet.rst``.

@@ -166,3 +166,61 @@ default charge tolerance. Raising chgtol to 3e-14 brought the run back to
 33 s, and the settling time moved from 1.360 ms to 1.348 ms. A larger
 abstol would have worked too, but it would blur the picoampere currents of
 the pseudo-resistor replicas.
+
+Model extraction of the first stage
+-----------------------------------
+
+The first extraction of the first stage drove IN with a current at Cp 20
+and 200 fF and solved the node equations of the model from the two runs.
+It gave C2 = -92 fF and Cin = 4.4 pF, because the loop holds IN, so the
+responses of X and D relative to IN do not depend on Cp and the two runs
+gave the same equations. The loop is now opened for AC only, by a 1e15 H
+inductor from IN to FB that still closes it at DC, and IN and FB are driven
+in turn while the other is held at AC ground by 1 F. Each node equation is
+then solved exactly, and the model agrees with the transistor channel
+within 0.006 dB at the five corners.
+
+Model follower under a small coupling capacitor
+-----------------------------------------------
+
+With the follower coupling capacitor CC entered at a hundredth of its size
+(the planted fault), the extraction stopped on a negative S2 capacitance of
+-378 fF, because the output impedance of S2 turned inductive. The model had
+no gate-to-source capacitance of M5 (about 0.66 pF), which dominates G2
+once CC is small. The parameter cgs was added between G2 and S2 and is
+solved from one run that drives D and one that drives S2. It also separates
+CC from the 13 fF that the follower adds to D.
+
+Model oscillator under gear integration
+---------------------------------------
+
+The first loop runs of the model with resonator 1 decayed, with gear
+integration at a step of 1/40 of a period, because the numerical damping
+of gear was about three times the loss of a Q of 2100. The oscillator deck
+integrates by the trapezoidal rule with a 2.5 ns step, which keeps the
+frequency error of the rule near 30 ppm.
+
+Model output limits
+-------------------
+
+The first model bounded OUT with a clamp conductance of 1 mS, which is soft
+against the M8 current of gm8 times the swing at G8. In the oscillator loop
+OUT went to 3.52 V at tt with VDD at 3.3 V, and to -0.26 V at ss_cold. The
+model now limits the signal current of M8 to the range that takes OUT from
+the lowest to the highest level measured on the overdriven drive stage, so
+OUT swings between 0.10 and 3.21 V at tt. At the same time the replica
+current was taken from the voltage at IN and no longer from the current
+that reaches X, because on the transistors D still follows the input to
+0.38 V peak at 1.6 uA while X is clipped, where the first model stopped D
+at 0.13 V.
+
+Oscillator frequency over a notched wave
+----------------------------------------
+
+After the output limits were mended, the oscillator bench read 1.52 MHz at
+ff_hot. The clipped wave at OUT carries a notch in its low half, which
+crossed the mid level and was counted as a cycle. The envelope measurement
+now counts a cycle only when the signal rises through three quarters of the
+swing after it has been below one quarter, and takes the amplitude of each
+nominal period from its highest and lowest sample, not from local extrema.
+A test case with such a notch reads 1 MHz.

@@ -1,0 +1,420 @@
+moltia datasheet
+================
+
+moltia reads the sense current of a CMOS-MEMS plate resonator and drives
+its drive electrode, on IHP SG13G2 sg13_hv devices at 3.3 V. Its
+transimpedance is set by the capacitor ratio C2/C1 and a diode-connected
+load, so the parasitic capacitance Cp of the sense node moves the bandwidth
+of the channel but not its gain. The channel is non-inverting at mid-band,
+so you can close a series-resonant oscillator loop by connecting the
+resonator from OUT back to IN.
+
+Connecting moltia
+-----------------
+
+Connect the sense electrode of the resonator to IN. The first stage holds
+IN at virtual ground, about 0.8 V below VDD, and the series motional
+capacitance of the resonator isolates it at DC, so you must not add another
+DC path to IN. Everything else on the sense net (electrode, routing, pad)
+adds up to Cp. The curves below are given for Cp between 20 and 200 fF.
+
+Connect the drive electrode (2 pF) to OUT, which sits about 1.2 V below VDD.
+Feed 10 uA into IREF. VCTRL is a gate only and draws no current, so you can
+set it from a divider or a DAC with any source resistance that its settling
+allows (the testbenches use 1 kOhm). Keep VCTRL at 1.5 V for the highest
+gain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 60
+
+   * - pin
+     - range
+     - note
+   * - VDD
+     - 3.0 to 3.6 V
+     - one supply
+   * - VSS
+     - 0 V
+     -
+   * - IREF
+     - 10 uA into the pin
+     - reference current into a stacked NMOS diode pair
+   * - IN
+     - about VDD - 0.8 V DC
+     - sense electrode, held at virtual ground
+   * - OUT
+     - about VDD - 1.2 V DC
+     - drive electrode, 2 pF
+   * - VCTRL
+     - 1.5 to 3.3 V
+     - gain pin, gate only, may exceed VDD at 3.0 V; highest gain at 1.5 V
+
+Gain law
+--------
+
+The input current flows through C1 into node X, where C2 to VSS divides
+it, so M1 carries (1 + C2/C1) times the input current. The replica M1r, of
+the same size as M1 (K = 1), copies that current into the diode-connected
+load M4, which gives the first stage
+
+    Zt1 = K (1 + C2/C1) (RD || Rin2),  RD = 1/gm4
+
+The source follower passes D to S2 with its gain a and the divider of Cc
+with the gate of M5, and the drive stage adds gm8 (RL || Rout) less the
+divider of Cc3 with the gate of M8, inverting once more. Cp appears in none
+of these terms. It moves only the loop gain of the first stage, whose
+crossover sets the upper band edge. The model run at tt
+(``signoff sim signoff/moltia.toml model --corner tt``) extracts C1 =
+106 fF, C2 = 2.79 pF and RD = 8.4 kOhm, which puts Zt1 near 107 dBOhm, and
+a drive gain of gm8 RL = 4.05 mS times 4.21 kOhm.
+
+VCTRL gates the triode NMOS M7 between S2 and D. With M7 on, the
+follower's own feedback loads D with (R7 + Ro) / (1 - a) and lowers the
+gain, by 9 dB at 3.3 V. The section on the gain pin below gives where the
+pin acts at each corner.
+
+Results
+-------
+
+The figures below come from ``signoff run signoff/moltia.toml`` at the
+corners tt, ss_cold (3.0 V, -20 C), ss_hot (3.0 V, 85 C), ff_cold (3.6 V,
+-20 C) and ff_hot (3.6 V, 85 C), with Cp 100 fF and VCTRL 1.5 V unless the
+row says otherwise. In the view column, extracted means that moltia_front
+is simulated from its extracted layout (capacitance only) and the other
+blocks from their schematics. Model means the Verilog-A model with its
+parameters from block runs of that view at the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 10 10 12 12
+
+   * - figure
+     - limit
+     - tt
+     - worst
+     - worst at
+     - view
+   * - transimpedance at 1 MHz (dBOhm)
+     - at least 110
+     - 128.1
+     - 126.6
+     - ff_hot
+     - extracted
+   * - transimpedance, 12 mismatch samples at tt (dBOhm)
+     - at least 110
+     -
+     - 127.4
+     - sample 7
+     - extracted
+   * - -3 dB bandwidth (MHz)
+     - at least 5
+     - 6.94
+     - 6.10
+     - ss_hot
+     - extracted
+   * - Zt change, Cp 20 to 200 fF (dB)
+     - at most 1
+     - 0.075
+     - 0.098
+     - ss_hot
+     - extracted
+   * - input noise at 2 MHz (fA/rtHz)
+     - at most 350
+     - 204
+     - 218
+     - ff_hot
+     - extracted
+   * - gain span over VCTRL (dB)
+     - at least 6
+     - 9.20
+     - 8.91
+     - ss_hot
+     - extracted
+   * - drive stage gain (dB)
+     - at least 18
+     - 23.1
+     - 21.0
+     - ff_hot
+     - schematic
+   * - phase margin, Cp 20 and 200 fF (deg)
+     - at least 55
+     - 87.4
+     - 87.2
+     - ff_cold
+     - extracted
+   * - power (mW)
+     - at most 2.5 at tt
+     - 2.09
+     -
+     -
+     - extracted
+   * - readout, 1.147 MHz, Q 2100 (dBOhm)
+     - at least 110 at tt
+     - 128.1
+     -
+     -
+     - extracted
+   * - readout, 3.789 MHz, Q 210 (dBOhm)
+     - at least 110
+     - 127.1
+     - 125.6
+     - ff_hot
+     - extracted
+   * - start-up settling (ms)
+     - at most 20
+     - 1.35
+     - 1.94
+     - ss_cold
+     - extracted
+   * - model against transistors at VCTRL 1.5 V (dB)
+     - at most 1
+     - 0.004
+     - 0.006
+     - ss_hot
+     - model
+   * - model against transistors at VCTRL 3.3 V (dB)
+     -
+     - 0.010
+     - 0.018
+     - ss_cold
+     - model
+   * - transimpedance of the model (dBOhm)
+     - at least 110
+     - 128.1
+     - 126.6
+     - ff_hot
+     - model
+   * - oscillator swing at OUT, stretch (V peak-to-peak)
+     - at least 0.1
+     - 3.11
+     - 2.80
+     - ss_hot
+     - model
+
+The drawn first stage is signed off on its own by ``signoff run
+signoff/moltia_front.toml``, with zero DRC errors, an LVS match and a loop
+crossover of 6.09 MHz at tt and 5.34 MHz at ss_hot with Cp 200 fF (at least
+4.3 MHz). The model row at 110 dBOhm is the project's own, and it guards
+the parameters that the model takes from the block runs.
+
+Verilog-A model
+---------------
+
+``model/moltia.va`` is a continuous-time model of the channel with the
+pins of ``moltia``, for runs that are too long for transistors. It holds C1,
+C2 and the pseudo-resistor around a transconductor gm1 into X, so a Cp that
+you connect to IN moves its loop as it moves that of the transistors. The
+replica drives 1/gm4 at D, the follower has its gain, output resistance,
+coupling divider and the conductance of M7 as a function of VCTRL, and the
+drive stage has its gain, output conductance and capacitance into your
+load. X is bounded at the room that a block transient measures (about
+0.73 V above and 0.78 V below its DC level at tt), and the current of M8 is
+bounded so that OUT stays between the levels that the overdriven drive
+stage reaches. ``make model`` compiles it with OpenVAF into
+``build/model/moltia.osdi``.
+
+The model has no fixed parameter set. The ``model`` bench
+(``model/agreement.tcl``) takes every parameter from AC runs and two short
+transients of the blocks at the corner it is run at, through
+``model/extract.tcl``, and then compares the model with the transistor
+channel in the same testbench. To use the model at a corner, run that bench
+and take the ``.model`` card from the ``agreement.sp`` deck in its run
+folder. The model does not include noise.
+
+Every curve on this page is made by ``make datasheet``, which runs the
+datasheet benches of ``benches/datasheet.toml`` into ``build/datasheet/``,
+draws each plot with gnuplot from the script of the same name in
+``doc/plots/``, and redraws the layout picture. It took 135 s of wall time
+on 8 cores. Unless a caption says otherwise, the first stage moltia_front
+is simulated from its extracted layout (capacitance only) and the other
+three blocks from their schematics, with resonator 1 (1.147 MHz, Q 2100,
+1.2 MOhm, 210 aF) on IN and 2 pF on OUT.
+
+Transimpedance against frequency
+--------------------------------
+
+.. figure:: zt_frequency.png
+
+   \|Zt\| and its phase at Cp 20, 100 and 200 fF, VCTRL 1.5 V, corner tt,
+   extracted first stage with schematic rest. Made by ``make datasheet``
+   with ``signoff sim benches/datasheet.toml zt_frequency --corner tt
+   --out build/datasheet/zt_frequency -j 2``.
+
+\|Zt\| stays within 0.5 dB of its 1 MHz value from about 15 kHz to 2.8 MHz
+at Cp 100 fF. A larger Cp lowers the crossover of the first-stage loop,
+and with it the upper -3 dB frequency, while the transimpedance at 1 MHz
+moves by less than 0.1 dB. The low-frequency corner (about 7 kHz) is set by
+the pseudo-resistor networks. The -3 dB frequency below is taken against
+the value at 1 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Cp (fF)
+     - Zt at 1 MHz (dBOhm)
+     - -3 dB frequency (MHz)
+   * - 20
+     - 128.10
+     - 8.49
+   * - 100
+     - 128.07
+     - 6.94
+   * - 200
+     - 128.03
+     - 5.62
+
+Gain pin
+--------
+
+.. figure:: zt_vctrl.png
+
+   \|Zt\| at 1 MHz against VCTRL in 25 mV steps, Cp 100 fF, at the five
+   corners, extracted first stage with schematic rest. Made by ``make
+   datasheet`` with ``signoff sim benches/datasheet.toml zt_vctrl --corner
+   tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/datasheet/zt_vctrl -j 2``.
+
+VCTRL drives the gate of the triode NMOS M7, which closes the shunt-shunt
+feedback around the follower. Below its threshold M7 is off, the gain is
+highest and VCTRL has no effect. Above it, the gain falls by about 8 dB
+over 0.6 V and then flattens toward 3.3 V. The knee moves with the corner,
+by about 0.3 V, so the pin is a coarse gain switch and not a calibrated
+gain setting. The knee is lowest at ff_hot, and for the highest gain at
+every corner you must keep VCTRL at or below 2.0 V. For the lowest gain,
+use 3.3 V.
+
+The table gives where the pin acts at each corner: the gate voltage where
+\|Zt\| has fallen 0.5 dB from its highest value, and where it comes within
+0.5 dB of its lowest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 17 17 14 18 18
+
+   * - corner
+     - Zt, VCTRL 1.5 V (dBOhm)
+     - Zt, VCTRL 3.3 V (dBOhm)
+     - span (dB)
+     - -0.5 dB at (V)
+     - within 0.5 dB of lowest at (V)
+   * - tt
+     - 128.07
+     - 118.88
+     - 9.20
+     - 2.35
+     - 2.98
+   * - ss_cold
+     - 129.28
+     - 120.01
+     - 9.31
+     - 2.51
+     - 3.06
+   * - ss_hot
+     - 129.10
+     - 120.19
+     - 8.91
+     - 2.48
+     - 3.08
+   * - ff_cold
+     - 126.83
+     - 117.52
+     - 9.32
+     - 2.22
+     - 2.85
+   * - ff_hot
+     - 126.57
+     - 117.51
+     - 9.06
+     - 2.18
+     - 2.90
+
+Input noise
+-----------
+
+.. figure:: noise.png
+
+   Input-referred current noise at VCTRL 1.5 and 3.3 V, Cp 100 fF, corner
+   tt, extracted first stage with schematic rest. The resonator is replaced
+   by its 210 aF feedthrough, and the output noise from ``.noise`` is
+   divided by \|Zt\| at each frequency. Made by ``make datasheet`` with
+   ``signoff sim benches/datasheet.toml noise_frequency --corner tt --out
+   build/datasheet/noise_frequency -j 2``.
+
+At the highest gain the noise is 204 fA/rtHz at 2 MHz, and it stays below
+300 fA/rtHz from about 0.45 to 16 MHz, with its lowest value (201 fA/rtHz)
+near 2.8 MHz. At VCTRL 3.3 V it is 855 fA/rtHz at 2 MHz, because the
+transimpedance falls by 9 dB while the noise of the follower and the drive
+stage does not. Read small signals at the highest gain, and lower the gain
+only where the resonator current would otherwise clip the channel.
+
+Oscillator start-up
+-------------------
+
+.. figure:: oscillator_startup.png
+
+   v(OUT) of the Verilog-A model in closed loop with resonator 1, Cp
+   100 fF, VCTRL 1.5 V, corner tt, model with its parameters taken from
+   block runs at tt (extracted first stage, schematic rest). The loop is
+   started by holding the resonator plate 5 mV above the OUT level at
+   t = 0. Made by ``make datasheet`` with ``signoff sim
+   benches/datasheet.toml oscillator --corner tt --out
+   build/datasheet/oscillator -j 2``.
+
+The loop starts from a kick of about 4 nA of motional current and grows
+with a time constant of 2 Lm / (Zt - Rm), about 0.5 ms at tt. The
+oscillation reaches 90 % of its final amplitude after 3.0 ms at tt, and
+after 2.1 to 4.6 ms over the five corners, at 1.1464 to 1.1468 MHz. moltia
+has no amplitude control, so the swing is set by the output limits of the
+drive stage: OUT swings between about 0.1 V and 3.2 V at tt, a clipped wave
+of 3.1 V peak-to-peak. The resonator filters the harmonics, but the drive
+electrode sees the whole clipped wave. X clips as well, and the notch in
+the low half of each cycle comes from IN, which the first stage no longer
+holds while X is clipped. The table gives the oscillator bench at each
+corner, from ``signoff run signoff/moltia.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 26 28
+
+   * - corner
+     - swing at OUT (V)
+     - frequency (MHz)
+     - start-up to 90 % (ms)
+   * - tt
+     - 3.11
+     - 1.1466
+     - 3.03
+   * - ss_cold
+     - 2.84
+     - 1.1464
+     - 2.11
+   * - ss_hot
+     - 2.80
+     - 1.1468
+     - 2.23
+   * - ff_cold
+     - 3.41
+     - 1.1466
+     - 4.06
+   * - ff_hot
+     - 3.30
+     - 1.1464
+     - 4.55
+
+Layout of the first stage
+-------------------------
+
+.. figure:: moltia_front_layout.png
+
+   moltia_front as drawn by ``layout/moltia_front.tcl`` in Magic, 17,315
+   um2. Made by ``make layout-png`` from the GDS of ``make layout``, and
+   redrawn by ``make datasheet``.
+
+C1 sits at the centre of a 3 by 9 array of unit cap_cmim cells, with the
+26 units of C2 around it and a ring of 28 dummy units, so C2/C1 holds
+against gradients of the MIM layer. M1 and M1r, and their cascodes, are
+interdigitated with dummies at the ends, and the pseudo-resistor pair sits
+beside its replica. ``signoff run signoff/moltia_front.toml`` checks the
+block with the kit's DRC deck and LVS, and every figure of the channel
+marked extracted on this page simulates its extracted netlist.

@@ -47,8 +47,9 @@ tt. The highest gain setting is VCTRL = 1.5 V.
 | readout, 1.147 MHz, Q 2100 (dBOhm) | at least 110 at tt | 128.1 | | | extracted first stage |
 | readout, 3.789 MHz, Q 210 (dBOhm) | at least 110 | 127.1 | 125.6 | ff_hot | extracted first stage |
 | start-up settling (ms) | at most 20 | 1.35 | 1.94 | ss_cold | extracted first stage |
-| model against transistors (dB) | at most 1 | | | | not built |
-| model oscillator swing, stretch (V) | at least 0.1 | | | | not built |
+| model against transistors at VCTRL 1.5 V (dB) | at most 1 | 0.004 | 0.006 | ss_hot | model |
+| model transimpedance (dBOhm) | at least 110, own row | 128.1 | 126.6 | ff_hot | model |
+| model oscillator swing at OUT, stretch (V) | at least 0.1 | 3.11 | 2.80 | ss_hot | model |
 
 The same run prints figures that no row judges. At tt the first-stage
 crossover is 11.1 MHz with Cp 20 fF and 6.1 MHz with Cp 200 fF
@@ -84,6 +85,27 @@ which is 4.3 MHz at Cp 200 fF.
 | ss_hot | 5.34 | 88.7 |
 | ff_cold | 6.83 | 88.5 |
 
+### The model
+
+`model/moltia.va` is a Verilog-A model of the channel for OpenVAF, written
+as the equations of the design: gm1 into X with C1 from IN and C2 to ground
+around the real Cp, the replica into 1/gm4, the follower with its gain, its
+output resistance and the conductance of M7 against VCTRL, the drive stage
+into the 2 pF electrode, the pseudo-resistor corners, and the limits of X
+and OUT. It has no fixed parameter set. The `model` bench
+(`model/agreement.tcl`) takes every parameter from AC runs and two short
+transients of the blocks at its corner (`model/extract.tcl`), and compares
+the model with the transistor channel at 1 MHz at both ends of the gain
+pin. The model stays within 0.006 dB of the transistors at VCTRL = 1.5 V
+and within 0.018 dB at 3.3 V, at every corner. The `oscillator` bench
+(`model/oscillator.tcl`) extracts the model in the same way, closes the
+loop with resonator 1 and measures its swing, frequency and start-up from
+`model/envelope.tcl`. The loop oscillates at every corner, near 1.1466 MHz,
+and settles within 2.1 to 4.6 ms with OUT clipped by the drive stage.
+
+`doc/datasheet.rst` is the user guide, with the pins, the gain law, the
+results and the main curves.
+
 The corner crossings, the operating-point margins of every transistor and
 the 30-sample mismatch runs of span, drive and cp are in `doc/corners.rst`.
 
@@ -105,23 +127,27 @@ the 30-sample mismatch runs of span, drive and cp are in `doc/corners.rst`.
 | xschem/ | the leaf cells moltia_bias, moltia_front, moltia_follower and moltia_drive, with symbols |
 | spice/moltia.spice | the channel, and moltia_loops, the channel with its two loop junctions brought out |
 | layout/ | moltia_front.tcl, the Magic script that draws the first stage, and plot.py for its picture |
-| benches/ | one ngspice deck per bench, the resonator and supply fixture, and the configurations crossings.toml and mismatch.toml that run outside CI |
+| model/ | moltia.va, the Verilog-A model, and the Tcl of its parameter extraction, the model and oscillator benches and the envelope measurement |
+| benches/ | one ngspice deck per bench, the resonator and supply fixture, and the configurations crossings.toml, mismatch.toml and datasheet.toml that run outside CI |
 | scripts/ | Tcl measurements on waveforms (Fourier fit of the readout, start-up settling) and the crossing and operating-point reports |
 | tests/ | tcltest cases, their inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configurations moltia.toml (the channel) and moltia_front.toml (the drawn first stage), and the pending list |
-| doc/ | the plan review table, the design failure notes, the corner, crossing and operating-point pages, and the layout picture |
+| doc/ | the datasheet with its plots and their gnuplot scripts in doc/plots/, the plan review table, the design failure notes, the corner, crossing and operating-point pages, and the layout picture |
 
 ## Build and test
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice, Magic,
-Netgen, KLayout, Tcl with tcltest 2.5, and `signoff`, the project's sign-off
-command. `signoff` is a tool this project needs and does not ship. Its last
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice, OpenVAF,
+Magic, Netgen, KLayout, Tcl with tcltest 2.5, and `signoff`, the project's
+sign-off command. `make datasheet` also needs gnuplot, which it installs
+from the `gnuplot-nox` package when it is missing. `signoff` is a tool this project needs and does not ship. Its last
 line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every failure is on the pending list.
 
 `make` writes the netlists from the schematics, draws the first stage and
 runs the zt and readout_q210 benches at the typical corner, printing their
-figures. `make sim BENCH=pm CORNER=ss_hot` runs one bench at one corner.
+figures. `make model` compiles the Verilog-A model into
+`build/model/moltia.osdi`. `make sim BENCH=pm CORNER=ss_hot` runs one bench
+at one corner.
 `make layout` writes `build/layout/moltia_front.gds`, and `make layout-png`
 redraws `doc/moltia_front_layout.png` from it with KLayout.
 
@@ -149,16 +175,24 @@ These targets run outside CI, and their results are recorded in
 | `make op-margins` | the operating point of every transistor at nine corners, written to `doc/op_margins.rst` | 16 s |
 | `make op CORNER=name` | the same report for one corner, printed | a few seconds |
 | `make mismatch` | span, drive and cp over 30 fixed-seed samples at tt | 157 s |
+| `make datasheet` | the datasheet benches of `benches/datasheet.toml` and the oscillator at tt, and the plots of `doc/datasheet.rst` from the gnuplot scripts in `doc/plots/` | 135 s |
 
 ## Open items
 
-`signoff/pending` lists what is not built or not met yet: the Verilog-A
-model and its agreement row, the oscillator stretch row, the planted circuit
-fault that must move a figure of the model, and the datasheet.
+`signoff/pending` lists what is not built or not met yet, and every CI run
+prints it. It is empty, because every row, cell and fault of the
+specification is built and met.
 
-Three faults are planted, each a patch in `tests/faults/` that signoff
+Four faults are planted, each a patch in `tests/faults/` that signoff
 applies to a copy. The drive load RL entered 4 um wide in place of 2 um
 costs the drive stage 6 dB, and the `drive_gain` row of `moltia.toml`
-catches it. In `moltia_front.toml`, C2 entered as one unit in place of 26
-and a TopMetal1 strip that leaves one C2 unit floating are both caught by
-LVS. moltia has no logic, so it has no logic fault.
+catches it. The follower coupling capacitor CC entered 3.15 um square in
+place of 31.5 um moves the model's parameter `cc` from 1.5 pF to 15 fF and
+its transimpedance to about 101.5 dBOhm, and the `model_gain` row on
+`model.zt_db` catches it. In `moltia_front.toml`, C2 entered as one unit in
+place of 26 and a TopMetal1 strip that leaves one C2 unit floating are both
+caught by LVS.
+
+moltia has no logic. Its gain is set by the static pin VCTRL and nothing
+switches during a run, so it has no logic bench, no reset test, no logic
+fault and no OpenROAD flow.
