@@ -1,15 +1,12 @@
 # Oscillator envelope measurement
 
+source [file join [file dirname [file normalize [info script]]] .. scripts runs.tcl]
+
 namespace eval envelope {}
 
 # Read a two-column wrdata file of time and one signal
 proc envelope::read {path} {
-    if {![file readable $path]} {
-        error "envelope: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [string trim [::read $channel]]
-    close $channel
+    set text [string trim [runs::slurp envelope $path]]
     if {$text eq ""} {
         error "envelope: $path holds no waveform"
     }

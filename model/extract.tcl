@@ -1,5 +1,7 @@
 # moltia model parameters
 
+source [file join [file dirname [file normalize [info script]]] .. scripts runs.tcl]
+
 namespace eval extract {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -79,23 +81,12 @@ proc extract::solve2 {a11 a12 a21 a22 b1 b2} {
 
 # Real k that fits y = k x best, for complex x and y
 proc extract::project {y x} {
-    lassign $x a b
-    lassign $y c d
-    set norm [expr {$a * $a + $b * $b}]
-    if {$norm == 0.0} {
-        error "extract: projection on a zero phasor"
-    }
-    expr {($a * $c + $b * $d) / $norm}
+    lindex [cdiv $y $x] 0
 }
 
 # Read "name = number" lines of an ngspice log
 proc extract::values {path names} {
-    if {![file readable $path]} {
-        error "extract: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [runs::slurp extract $path]
 
     # collect every value line, the last one of a name wins
     set found [dict create]
@@ -129,12 +120,7 @@ proc extract::phasor {values name} {
 
 # Fail on the ngspice faults that still exit 0
 proc extract::check_log {path} {
-    if {![file readable $path]} {
-        error "extract: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [runs::slurp extract $path]
     foreach pattern {
         {^\s*error}
         {timestep too small}
@@ -169,12 +155,7 @@ proc extract::simulate {folder name text names} {
 proc extract::default {name} {
     variable root
     set path [file join $root model moltia.va]
-    if {![file readable $path]} {
-        error "extract: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [runs::slurp extract $path]
     if {![regexp -line "^\\s*parameter\\s+real\\s+$name\\s*=\\s*(\\S+)\\s+from" $text -> value]
         || ![string is double -strict $value]} {
         error "extract: $path declares no real parameter $name"
@@ -184,12 +165,7 @@ proc extract::default {name} {
 
 # Lines of moltia_loops, the channel with its loops brought out
 proc extract::loops {spice} {
-    if {![file readable $spice]} {
-        error "extract: cannot read $spice"
-    }
-    set channel [open $spice r]
-    set text [read $channel]
-    close $channel
+    set text [runs::slurp extract $spice]
     if {![regexp -nocase {\n\.subckt\s+moltia_loops\s[^\n]*\n(.*?)\n\.ends} "\n$text" -> body]} {
         error "extract: $spice has no subcircuit moltia_loops"
     }
@@ -302,12 +278,7 @@ proc extract::ac_control {probes} {
 
 # Supply, gain-pin range and temperature of the header
 proc extract::corner {header} {
-    if {![file readable $header]} {
-        error "extract: cannot read $header"
-    }
-    set channel [open $header r]
-    set text [read $channel]
-    close $channel
+    set text [runs::slurp extract $header]
     set result [dict create]
     foreach name {vdd vctrl_lo vctrl_hi} {
         if {![regexp -line -nocase "^\\.param\\s+$name\\s*=\\s*(\\S+)" $text -> value]
