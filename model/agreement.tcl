@@ -22,29 +22,15 @@ if {[catch {extract::parameters $header $netlist $folder} parameters]} {
     fail $parameters
 }
 
-# Build the zt fixture around one channel, at one gain-pin setting
-proc fixture {tag vctrl channel} {
-    return "
-* resonator 1 into IN, Cp 100 fF, 2 pF drive electrode, VCTRL at $vctrl
-VDRIVE$tag DRIVE$tag 0 DC 0 AC 1
-Xres$tag DRIVE$tag SENSE$tag resonator f0=1.147e6 q=2100 rm=1.2e6 c0=210e-18
-VSENSE$tag SENSE$tag IN$tag 0
-CP$tag IN$tag 0 100f
-Xsupply$tag VDD$tag IREF$tag VCTRL$tag supply vctrl={$vctrl}
-$channel
-CL$tag OUT$tag 0 2p
-"
-}
-
 # simulate the transistors and the model at both gain ends
 puts "agreement: transistor channel and model in the zt fixture at vctrl_lo and vctrl_hi"
 set text [extract::preamble "moltia model against transistors" $header $netlist]
 append text [extract::card $parameters]\n
 foreach {tag vctrl} {tl vctrl_lo th vctrl_hi} {
-    append text [fixture $tag $vctrl "Xchan$tag VDD$tag 0 IREF$tag IN$tag OUT$tag VCTRL$tag moltia"]
+    append text [extract::fixture $tag $vctrl "Xchan$tag VDD$tag 0 IREF$tag IN$tag OUT$tag VCTRL$tag moltia"]
 }
 foreach {tag vctrl} {ml vctrl_lo mh vctrl_hi} {
-    append text [fixture $tag $vctrl "N$tag VDD$tag 0 IREF$tag IN$tag OUT$tag VCTRL$tag moltia_model"]
+    append text [extract::fixture $tag $vctrl "N$tag VDD$tag 0 IREF$tag IN$tag OUT$tag VCTRL$tag moltia_model"]
 }
 append text "
 .control

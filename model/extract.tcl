@@ -307,23 +307,28 @@ proc extract::gain_points {header} {
     return $points
 }
 
-# Channel operating point in the zt fixture, at the highest gain
-proc extract::run_op {header netlist folder} {
+# The zt fixture around one channel, at one gain-pin setting
+# Every node takes the suffix TAG, so several fixtures can share one deck.
+proc extract::fixture {tag vctrl channel} {
     variable sense
     variable load
-    set text [preamble "moltia extraction, channel operating point" $header $netlist]
-    append text "
-* resonator 1, Cp and the drive electrode
-VDRIVE DRIVE 0 DC 0
-Xres DRIVE SENSE resonator f0=1.147e6 q=2100 rm=1.2e6 c0=210e-18
-VSENSE SENSE IN 0
-CP IN 0 $sense
-Xsupply VDD IREF VCTRL supply vctrl={vctrl_lo}
-VSUPPLY VDD VDDC 0
-VREF IREF IREFC 0
-Xchan VDDC 0 IREFC IN OUT VCTRL moltia
-CL OUT 0 $load
+    return "
+* resonator 1 into IN, Cp, the drive electrode, VCTRL at $vctrl
+VDRIVE$tag DRIVE$tag 0 DC 0 AC 1
+Xres$tag DRIVE$tag SENSE$tag resonator f0=1.147e6 q=2100 rm=1.2e6 c0=210e-18
+VSENSE$tag SENSE$tag IN$tag 0
+CP$tag IN$tag 0 $sense
+Xsupply$tag VDD$tag IREF$tag VCTRL$tag supply vctrl={$vctrl}
+$channel
+CL$tag OUT$tag 0 $load
+"
+}
 
+# Channel operating point in the zt fixture, at the highest gain
+proc extract::run_op {header netlist folder} {
+    set text [preamble "moltia extraction, channel operating point" $header $netlist]
+    append text [fixture "" vctrl_lo "VSUPPLY VDD VDDC 0\nVREF IREF IREFC 0\nXchan VDDC 0 IREFC IN OUT VCTRL moltia"]
+    append text "
 .control
 set num_threads=1
 set numdgt=10
