@@ -161,7 +161,7 @@ It runs the tcltest cases of the scripts, prints `signoff/pending`, and runs
 `signoff run` whole on `signoff/moltia.toml` and then on
 `signoff/moltia_front.toml`, failing if either ends in FAIL or ERROR. CI
 calls it from `.ci/run`, which also installs what is missing. On 8 cores the
-whole CI run took 146 s of wall time in a fresh clone, with CI=true and an
+whole CI run took 163 s of wall time in a fresh clone, with CI=true and an
 empty HOME, and both `moltia.toml` and `moltia_front.toml` ended in
 SIGNOFF PASS.
 
