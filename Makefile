@@ -125,32 +125,35 @@ datasheet: netlists layout model
 	echo "datasheet: $$(( $$(date +%s) - start )) s of wall time" | tee build/datasheet/wall.log; \
 	if [ -n "$$failed" ]; then echo "datasheet: failed for$$failed"; exit 1; fi
 
-# drawn first stage, and the neighbour cells that its bench reads as plain subcircuits
+# drawn blocks, one Magic script each, and the neighbour cells that block benches read as plain subcircuits
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-FRONT_GDS := build/layout/moltia_front.gds
-SUBCKTS := build/subckt/moltia_bias.spice build/subckt/moltia_follower.spice build/subckt/moltia_drive.spice
+DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+SUBCKTS := $(CELLS:%=build/subckt/%.spice)
 
 .PHONY: layout layout-png
 
-layout: $(FRONT_GDS) $(SUBCKTS)
+layout: $(LAYOUTS) $(SUBCKTS)
 
 # Magic exits 0 after a script error, so the GDS is removed first and its absence fails the build.
-$(FRONT_GDS): layout/moltia_front.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/moltia_front.tcl < /dev/null > build/layout/magic.log 2>&1; \
-	  status=$$?; grep "^moltia_front:" build/layout/magic.log; \
-	  if [ $$status -ne 0 ] || [ ! -s $@ ] || grep -q "problems occurred\|Error parsing" build/layout/magic.log; then \
-	    cat build/layout/magic.log; rm -f $@; echo "error: Magic did not write $@ cleanly"; exit 1; fi
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1; \
+	  status=$$?; grep "^$*:" build/layout/$*.log; \
+	  if [ $$status -ne 0 ] || [ ! -s $@ ] || grep -q "problems occurred\|Error parsing" build/layout/$*.log; then \
+	    cat build/layout/$*.log; rm -f $@; echo "error: Magic did not write $@ cleanly"; exit 1; fi
 
 build/subckt/%.spice: build/netlist/%.spice
 	@mkdir -p $(@D)
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $< > $@
 	@grep -q '^\.subckt ' $@ || { echo "error: no .subckt line in $<"; rm -f $@; exit 1; }
 
-layout-png: $(FRONT_GDS)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
-	  -rd gds=$(FRONT_GDS) -rd png=doc/moltia_front_layout.png -r layout/plot.py
+layout-png: $(LAYOUTS)
+	@for cell in $(DRAWN); do \
+	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
+	    -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png -r layout/plot.py || exit 1; \
+	done
 
 # measurement scripts
 test:
