@@ -6,29 +6,23 @@ start moltia_front
 # Capacitor array
 puts "moltia_front: C1 and C2 array"
 
-# place 3 x 9 units with C1 at the centre and a ring of dummies
+# place 3 x 9 units with C1 at the centre
 set pitch 12.0
 set unit 8.11
 set plate 9.31
 set inset [expr {($pitch - $plate) / 2.0}]
-set columns 11
-set rows 5
-set c1col 5
-set c1row 2
+set columns 9
+set rows 3
+set c1col 4
+set c1row 1
+set origin $pitch
 
 set capdef ""
 for {set row 0} {$row < $rows} {incr row} {
     for {set col 0} {$col < $columns} {incr col} {
-        set x [expr {$col * $pitch + $inset}]
-        set y [expr {$row * $pitch + $inset}]
-        set dummy [expr {$row == 0 || $row == $rows - 1 || $col == 0 || $col == $columns - 1}]
-        if {$col == $c1col && $row == $c1row} {
-            set name XC1
-        } elseif {$dummy} {
-            set name XCD_${row}_$col
-        } else {
-            set name XC2_${row}_$col
-        }
+        set x [expr {$origin + $col * $pitch + $inset}]
+        set y [expr {$origin + $row * $pitch + $inset}]
+        set name [expr {$col == $c1col && $row == $c1row ? "XC1" : "XC2_${row}_$col"}]
         if {$capdef eq ""} {
             set capdef [device $name cap_cmim [list w $unit l $unit] $x $y]
         } else {
@@ -38,24 +32,28 @@ for {set row 0} {$row < $rows} {incr row} {
 }
 
 proc centre {index} {
-    global pitch
-    return [expr {($index + 0.5) * $pitch}]
+    global pitch origin
+    return [expr {$origin + ($index + 0.5) * $pitch}]
 }
 
-set width [expr {$columns * $pitch}]
-set height [expr {$rows * $pitch}]
-set x1 [expr {$c1col * $pitch}]
+set sheet 2.5
+set west [expr {$origin - $sheet}]
+set south [expr {$origin - $sheet}]
+set east [expr {$origin + $columns * $pitch + $sheet}]
+set north [expr {$origin + $rows * $pitch + $sheet}]
+set x1 [expr {$origin + $c1col * $pitch}]
 set x2 [expr {$x1 + $pitch}]
 set yc [centre $c1row]
+set c1bottom [expr {$origin + $c1row * $pitch}]
 
-# lay one VSS Metal5 sheet under the C2 units and dummies, with a hole for C1
-rect metal5 -2.5 -2.5 [expr {$width + 2.5}] [expr {$height + 2.5}]
-box [snap [expr {$x1 - $inset}]] [snap [expr {$c1row * $pitch - $inset}]] \
-    [snap [expr {$x2 + $inset}]] [snap [expr {($c1row + 1) * $pitch + $inset}]]
+# lay one VSS Metal5 sheet under the C2 units, with a hole for C1
+rect metal5 $west $south $east $north
+box [snap [expr {$x1 - $inset}]] [snap [expr {$c1bottom - $inset}]] \
+    [snap [expr {$x2 + $inset}]] [snap [expr {$c1bottom + $pitch + $inset}]]
 erase metal5
 
 # take the C1 bottom plate (X) out to its right
-rect metal5 [expr {$x2 - $inset - 0.1}] [expr {$c1row * $pitch + $inset}] [expr {$x2 + 0.5}] [expr {($c1row + 1) * $pitch - $inset}]
+rect metal5 [expr {$x2 - $inset - 0.1}] [expr {$c1bottom + $inset}] [expr {$x2 + 0.5}] [expr {$c1bottom + $pitch - $inset}]
 via via5 [expr {$x2 - 0.17}] [expr {$yc - 0.31}] [expr {$x2 + 0.45}] [expr {$yc + 0.31}]
 rect metal6 [expr {$x2 - 0.49}] [expr {$yc - 0.82}] [expr {$x2 + $pitch - $unit / 2.0}] [expr {$yc + 0.82}]
 via via4 [expr {$x2 - 0.17}] [expr {$yc + 3.0}] [expr {$x2 + 0.45}] [expr {$yc + 3.62}]
@@ -69,41 +67,35 @@ via via4 [expr {$x1 - 0.17}] [expr {$yc + 3.0}] [expr {$x1 + 0.45}] [expr {$yc +
 set xtrunk [expr {$x2 + 0.14}]
 set fbtrunk [expr {$x1 + 0.14}]
 
-# join the C2 top plates: rows 1 and 3 whole, row 2 split around C1
-foreach row {1 3} {
-    rect metal6 [centre 1] [expr {[centre $row] - 1}] [centre 9] [expr {[centre $row] + 1}]
+# join the C2 top plates: outer rows whole, the middle row split around C1
+set lastcol [expr {$columns - 1}]
+foreach row [list 0 [expr {$rows - 1}]] {
+    rect metal6 [centre 0] [expr {[centre $row] - 1}] [centre $lastcol] [expr {[centre $row] + 1}]
 }
-rect metal6 [centre 1] [expr {$yc - 1}] [centre 4] [expr {$yc + 1}]
-rect metal6 [centre 6] [expr {$yc - 1}] [centre 9] [expr {$yc + 1}]
-foreach col {1 9} {
-    rect metal6 [expr {[centre $col] - 1}] [centre 1] [expr {[centre $col] + 1}] [centre 3]
-}
-
-# tie the dummy top plates down to the sheet between units
-rect metal6 [expr {[centre 0] - 1}] [expr {[centre 0] - 1}] [expr {[centre 10] + 1}] [expr {[centre 0] + 1}]
-rect metal6 [expr {[centre 0] - 1}] [expr {[centre 4] - 1}] [expr {[centre 10] + 1}] [expr {[centre 4] + 1}]
-rect metal6 [expr {[centre 0] - 1}] [expr {[centre 0] - 1}] [expr {[centre 0] + 1}] [expr {[centre 4] + 1}]
-rect metal6 [expr {[centre 10] - 1}] [expr {[centre 0] - 1}] [expr {[centre 10] + 1}] [expr {[centre 4] + 1}]
-for {set col 1} {$col < $columns} {incr col} {
-    foreach row {0 4} {
-        via via5 [expr {$col * $pitch - 0.31}] [expr {[centre $row] - 0.31}] \
-            [expr {$col * $pitch + 0.31}] [expr {[centre $row] + 0.31}]
-    }
+rect metal6 [centre 0] [expr {$yc - 1}] [centre [expr {$c1col - 1}]] [expr {$yc + 1}]
+rect metal6 [centre [expr {$c1col + 1}]] [expr {$yc - 1}] [centre $lastcol] [expr {$yc + 1}]
+foreach col [list 0 $lastcol] {
+    rect metal6 [expr {[centre $col] - 1}] [centre 0] [expr {[centre $col] + 1}] [centre [expr {$rows - 1}]]
 }
 
-# Metal4 trunks
+# Metal4 trunks, and the Metal3 levels where X and FB leave the pseudo-resistors
 set top 121.0
 set vss {0.2 1.0}
 set dtrunk {63.7 64.3}
 set n1rtrunk {74.2 74.8}
 set n1trunk {76.2 76.8}
 set ibptrunk {117.7 118.3}
-set vddtrunk {135.2 135.8}
+set vddtrunk [list [expr {$east + 0.7}] [expr {$east + 1.3}]]
+set intrunk [expr {$fbtrunk - 1.74}]
+set xline1 88.8
+set xline2 89.4
+set fbline1 90.3
+set fbline2 90.7
 
-rect metal4 [lindex $vss 0] 0 [lindex $vss 1] $top
-via via4 [expr {[lindex $vss 0] + 0.1}] 0.5 [expr {[lindex $vss 1] - 0.1}] [expr {$height - 0.5}]
-rect metal4 [expr {$fbtrunk - 0.3}] [expr {$yc + 3.0}] [expr {$fbtrunk + 0.3}] 90.7
-rect metal4 [expr {$xtrunk - 0.3}] [expr {$yc + 3.0}] [expr {$xtrunk + 0.3}] 89.4
+rect metal4 [lindex $vss 0] $south [lindex $vss 1] $top
+via via4 [expr {[lindex $vss 0] + 0.1}] [expr {$south + 0.5}] [expr {[lindex $vss 1] - 0.1}] [expr {$north - 0.5}]
+rect metal4 [expr {$fbtrunk - 0.3}] [expr {$yc + 3.0}] [expr {$fbtrunk + 0.3}] $top
+rect metal4 [expr {$xtrunk - 0.3}] [expr {$yc + 3.0}] [expr {$xtrunk + 0.3}] $xline2
 
 # PMOS block
 puts "moltia_front: M1, M1r, M2, M2r and MCA"
@@ -115,11 +107,15 @@ set m2dummy {w 10 l 1 nf 1 m 1 guard 0}
 set m1params {w 8 l 0.45 nf 2 m 1 guard 0 viagate 0}
 set m1dummy {w 8 l 0.45 nf 1 m 1 guard 0 viagate 0}
 
+# MCA sits clear of the M1 gate line, which leaves room for the IN via
 set px 80.0
+set m2height 11.24
+set m1height 9.24
+set ingap 1.5
 set rowy(m2b) 67.0
-set rowy(m2a) 78.24
-set rowy(m1) 89.48
-set rowy(mca) 98.72
+set rowy(m2a) [expr {$rowy(m2b) + $m2height}]
+set rowy(m1) [expr {$rowy(m2a) + $m2height}]
+set rowy(mca) [expr {$rowy(m1) + $m1height + $ingap}]
 
 set defs {}
 proc row {tag pattern y params dummy} {
@@ -152,7 +148,7 @@ device XMCA sg13_hv_pmos {w 8 l 1 nf 4 m 1 guard 0} $px $rowy(mca)
 set pleft 78.2
 set pright 115.9
 set pbottom 65.6
-set ptop 109.2
+set ptop [expr {[lindex [bbox XMCA] 3] + 1.24}]
 rect nwell [expr {$pleft - 0.7}] [expr {$pbottom - 0.7}] [expr {$pright + 0.7}] [expr {$ptop + 0.7}]
 ring hvnsub $pleft $pbottom $pright $ptop
 
@@ -236,9 +232,9 @@ proc wire_row {tag y0 height buses prefix fingers} {
     return [lindex $gates end]
 }
 
-set last(m2b) [wire_row m2b $rowy(m2b) 11.24 $m2buses m2 4]
-set last(m2a) [wire_row m2a $rowy(m2a) 11.24 $m2buses m2 4]
-set last(m1) [wire_row m1 $rowy(m1) 9.24 $m1buses m1 2]
+set last(m2b) [wire_row m2b $rowy(m2b) $m2height $m2buses m2 4]
+set last(m2a) [wire_row m2a $rowy(m2a) $m2height $m2buses m2 4]
+set last(m1) [wire_row m1 $rowy(m1) $m1height $m1buses m1 2]
 
 # take the M2 and M2r gates to the IBP trunk
 foreach tag {m2b m2a} {
@@ -253,7 +249,6 @@ set ncp1 [expr {$rowy(mca) + 0.8}]
 set ncp2 [expr {$rowy(mca) + 2.4}]
 set ibp1 [expr {$rowy(mca) + 3.82}]
 set ibp2 [expr {$rowy(mca) + 5.42}]
-rect metal3 $px $ncp1 137.45 $ncp2
 rect metal3 $px $ibp1 [lindex $ibptrunk 1] $ibp2
 foreach x [strips XMCA 4] net {NCP IBP NCP IBP NCP} {
     if {$net eq "NCP"} {
@@ -268,7 +263,7 @@ rect metal1 [expr {$gx0 - 0.2}] [expr {$gy - 0.105}] [expr {$gx3 + 0.2}] [expr {
 lassign [term XMCA G1] gx gy
 via via2 [expr {$gx - 0.15}] [expr {$gy - 0.1}] [expr {$gx + 0.15}] [expr {$gy + 0.1}] 0
 rect metal3 [expr {$gx - 0.25}] [expr {$ibp2 - 0.1}] [expr {$gx + 0.25}] [expr {$gy + 0.2}]
-rect metal4 [lindex $ibptrunk 0] $ibpbottom [lindex $ibptrunk 1] $ibp2
+rect metal4 [lindex $ibptrunk 0] $ibpbottom [lindex $ibptrunk 1] $top
 via via3 [expr {[lindex $ibptrunk 0] + 0.05}] [expr {$ibp1 + 0.05}] [expr {[lindex $ibptrunk 1] - 0.05}] [expr {$ibp2 - 0.05}] 0.05 0.05
 foreach tag {m2b m2a} {
     set gy [lindex $last($tag) 1]
@@ -278,7 +273,7 @@ foreach tag {m2b m2a} {
 # draw the N1, N1R and D trunks
 rect metal4 [lindex $n1trunk 0] [expr {$rowy(m2b) + 0.8}] [lindex $n1trunk 1] [expr {$rowy(m1) + 5.42}]
 rect metal4 [lindex $n1rtrunk 0] [expr {$rowy(m2b) + 3.58}] [lindex $n1rtrunk 1] [expr {$rowy(m1) + 8.44}]
-rect metal4 [lindex $dtrunk 0] [expr {$rowy(m2b) + 9.14}] [lindex $dtrunk 1] 111.1
+rect metal4 [lindex $dtrunk 0] [expr {$rowy(m2b) + 9.14}] [lindex $dtrunk 1] $top
 
 # join the ring to the VDD trunk
 rect metal4 [lindex $vddtrunk 0] 17.0 [lindex $vddtrunk 1] $top
@@ -287,10 +282,37 @@ via via1 [expr {$pright - 0.5}] 70.1 [expr {$pright - 0.1}] 70.5
 via via2 [expr {$pright - 0.5}] 70.1 [expr {$pright - 0.1}] 70.5
 via via3 [expr {[lindex $vddtrunk 0] + 0.05}] 70.1 [expr {[lindex $vddtrunk 1] - 0.05}] 70.5 0.05 0.05
 
+# take IN from the M1 gate line over to its trunk beside FB
+lassign $last(m1) gx gy
+set inx [expr {($px + $gx) / 2.0 + 1.0}]
+set iny [expr {$rowy(mca) - $ingap / 2.0}]
+rect metal1 [expr {$inx - 0.2}] [expr {$gy - 0.105}] [expr {$inx + 0.2}] [expr {$iny + 0.2}]
+dot via1 $inx $iny
+dot via2 $inx $iny
+rect metal3 [expr {$intrunk - 0.3}] [expr {$iny - 0.2}] [expr {$inx + 0.2}] [expr {$iny + 0.2}]
+via via3 [expr {$intrunk - 0.25}] [expr {$iny - 0.15}] [expr {$intrunk + 0.25}] [expr {$iny + 0.15}] 0.05 0.05
+rect metal4 [expr {$intrunk - 0.3}] [expr {$iny - 0.2}] [expr {$intrunk + 0.3}] $top
+
+# ring the M1 well with p+ on VSS, tied down to the capacitor sheet
+set gap 0.8
+set wide 0.6
+set ring1 [list [expr {$pleft - 0.7 - $gap - $wide}] [expr {$pbottom - 0.7 - $gap - $wide}] \
+    [expr {$pright + 0.7 + $gap + $wide}] [expr {$ptop + 0.7 + $gap + $wide}]]
+ring hvpsub {*}$ring1 $wide
+set tiex [expr {($pleft + $pright) / 2.0}]
+set tiey [expr {[lindex $ring1 1] + $wide / 2.0}]
+via via1 [expr {$tiex - 0.5}] [expr {$tiey - 0.15}] [expr {$tiex + 0.5}] [expr {$tiey + 0.15}]
+via via2 [expr {$tiex - 0.5}] [expr {$tiey - 0.15}] [expr {$tiex + 0.5}] [expr {$tiey + 0.15}]
+via via3 [expr {$tiex - 0.5}] [expr {$tiey - 0.15}] [expr {$tiex + 0.5}] [expr {$tiey + 0.15}]
+rect metal4 [expr {$tiex - 0.6}] [expr {$north - 1.6}] [expr {$tiex + 0.6}] [expr {$tiey + 0.25}]
+via via4 [expr {$tiex - 0.4}] [expr {$north - 1.4}] [expr {$tiex + 0.4}] [expr {$north - 0.6}]
+
 # RCP beside the array, NCP at the top and VDD at the bottom
-device XRCP rppd {w 0.5 l 82 b 0 bar 0 guard 0} 137.0 17.5
+device XRCP rppd {w 0.5 l 82 b 0 bar 0 guard 0} [expr {$east + 2.5}] 17.5
 lassign [term XRCP R1] rx ry1
 lassign [term XRCP R2] rx ry2
+rect metal3 $px $ncp1 [expr {$rx + 0.2}] $ncp2
+rect metal3 [expr {$rx - 0.2}] [expr {$ry1 - 0.15}] [expr {$rx + 0.2}] $ncp2
 foreach y [list $ry1 $ry2] {
     rect metal2 [expr {$rx - 0.25}] [expr {$y - 0.2}] [expr {$rx + 0.25}] [expr {$y + 0.2}]
 }
@@ -309,37 +331,59 @@ set ny2 67.0
 set ny1 79.5
 set nyf 84.5
 set ngap 0.62
+set nleft 3.5
+set nright 48.9
 
-# place the MN2 row with MNC, and the MN1 row with MND
-foreach {rowname y params} [list {XMN2a XMN2b XMNC XMN2c XMN2d XMN2e} $ny2 {w 10 l 1 nf 1 m 1 guard 0} \
-                                 {XMN1a XMN1b XMN1c XMN1d XMN1e XMND} $ny1 {w 2.5 l 2 nf 1 m 1 guard 0}] {
+# MND and MNC sit in the fourth of eight places, with a dummy at each row end
+set n2params {w 10 l 1 nf 1 m 1 guard 0}
+set n1params {w 2.5 l 2 nf 1 m 1 guard 0}
+# MND's gate takes only the bottom contact, so the MN1 gate line passes over it.
+set ndparams {w 2.5 l 2 nf 1 m 1 guard 0 topc 0}
+set nrows [list \
+    {XMN2E1 XMN2a XMN2b XMNC XMN2c XMN2d XMN2e XMN2E2} $ny2 [lrepeat 8 $n2params] \
+    {XMN1E1 XMN1a XMN1b XMND XMN1c XMN1d XMN1e XMN1E2} $ny1 \
+        [list {*}[lrepeat 3 $n1params] $ndparams {*}[lrepeat 4 $n1params]]]
+set ndefs {}
+foreach {names y paramlist} $nrows {
     set x $nx
-    set def ""
-    foreach name $rowname {
-        if {$def eq ""} {
-            set def [device $name sg13_hv_nmos $params $x $y]
-        } else {
-            copy $name $def $x $y
-        }
-        set x [expr {[lindex [bbox $name] 2] + $ngap}]
+    foreach name $names params $paramlist {
+        set x [expr {[lindex [unit ndefs $name sg13_hv_nmos $params $x $y] 2] + $ngap}]
     }
 }
 device XMNF sg13_hv_nmos {w 0.5 l 40 nf 1 m 1 guard 0} $nx $nyf
+set ntop 87.6
+ring hvpsub $nleft 65.5 $nright $ntop
 
-set nleft 3.5
-ring hvpsub $nleft 65.5 48.9 87.6
+# tie a row-end dummy to the ring: strips across the middle, gate along the pad row
+proc ground {name ringx} {
+    lassign [strips $name 1] xd xs
+    lassign [term $name D] dx dy
+    lassign [term $name G] gx gy
+    set inner [expr {$ringx < $xd ? $xs + 0.15 : $xd - 0.15}]
+    rect metal1 $ringx [expr {$dy - 0.3}] $inner [expr {$dy + 0.3}]
+    rect metal1 $ringx [expr {$gy - 0.105}] [expr {$gx + ($ringx < $gx ? 0.2 : -0.2)}] [expr {$gy + 0.105}]
+}
+foreach name {XMN2E1 XMN1E1} {
+    ground $name [expr {$nleft + 0.3}]
+}
+foreach name {XMN2E2 XMN1E2} {
+    ground $name [expr {$nright - 0.3}]
+}
 
 # wire the MN2 row: X, NS, VBN and IBN buses
 set n2 [list X [list [expr {$ny2 + 0.55}] [expr {$ny2 + 1.85}]] \
              NS [list [expr {$ny2 + 3.33}] [expr {$ny2 + 4.63}]] \
              VBN [list [expr {$ny2 + 6.11}] [expr {$ny2 + 7.41}]] \
              IBN [list [expr {$ny2 + 8.89}] [expr {$ny2 + 10.19}]]]
-set nsriser 20.3
-set vbnriser 22.0
-set ibnriser 24.0
+set n2end [lindex [bbox XMN2E2] 2]
+set nsriser [expr {$n2end + 1.0}]
+set vbnriser [expr {$n2end + 2.7}]
+set ibnriser [expr {$n2end + 4.4}]
+set busend [list X [expr {$xtrunk + 0.3}] NS [expr {$nsriser + 0.3}] VBN [expr {$vbnriser + 0.3}] \
+    IBN [expr {$ibnriser + 0.3}]]
 foreach {net ends} $n2 {
     lassign $ends y1 y2
-    rect metal3 5.9 $y1 [dict get {X 72.44 NS 20.6 VBN 22.3 IBN 24.3} $net] $y2
+    rect metal3 [expr {$net eq "IBN" ? [lindex $vss 0] : 5.9}] $y1 [dict get $busend $net] $y2
 }
 strap $n2 {XMN2a X NS XMN2b X NS XMNC IBN VBN XMN2c X NS XMN2d X NS XMN2e X NS}
 gates XMN2a XMN2e XMNC [lindex [dict get $n2 IBN] 1]
@@ -352,9 +396,9 @@ set n1 [list NS [list [expr {$ny1 + 0.45}] [expr {$ny1 + 0.9}]] \
              VBN [list [expr {$ny1 + 2.15}] [expr {$ny1 + 2.6}]]]
 foreach {net ends} $n1 {
     lassign $ends y1 y2
-    rect metal3 [expr {$net eq "VSS" ? [lindex $vss 0] : 5.9}] $y1 25.3 $y2
+    rect metal3 [expr {$net eq "VSS" ? [lindex $vss 0] : 5.9}] $y1 [lindex [bbox XMN1E2] 0] $y2
 }
-strap $n1 {XMN1a NS VSS XMN1b NS VSS XMN1c NS VSS XMN1d NS VSS XMN1e NS VSS XMND VBN VSS}
+strap $n1 {XMN1a NS VSS XMN1b NS VSS XMND VBN VSS XMN1c NS VSS XMN1d NS VSS XMN1e NS VSS}
 lassign [dict get $n1 VSS] y1 y2
 via via1 [expr {$nleft + 0.1}] [expr {$y1 + 0.05}] [expr {$nleft + 0.5}] [expr {$y2 - 0.05}]
 via via2 [expr {$nleft + 0.1}] [expr {$y1 + 0.05}] [expr {$nleft + 0.5}] [expr {$y2 - 0.05}] 0.05 0.05
@@ -369,8 +413,15 @@ foreach {net xr} [list NS $nsriser VBN $vbnriser] {
     via via3 [expr {$xr - 0.25}] [expr {$b1 + 0.05}] [expr {$xr + 0.25}] [expr {$b2 - 0.05}] 0.05 0.05
 }
 
-# join the MN1 gates, and the MND gate to its drain
-lassign [gates XMN1a XMN1e XMND [lindex [dict get $n1 VBN] 1]] gxe gy
+# join the MN1 gates over MND, and tie the MND bottom gate to its drain
+lassign [term XMN1a G] xa gy
+lassign [term XMN1e G] gxe gy
+rect metal1 [expr {$xa - 0.3}] [expr {$gy - 0.105}] [expr {$gxe + 0.3}] [expr {$gy + 0.105}]
+lassign [term XMND G] mx my
+lassign [term XMND D] ddx ddy
+puts "moltia_front: MND gate at $mx $my, drain at $ddx $ddy"
+rect metal1 [expr {$ddx - 0.15}] [expr {$my - 0.105}] [expr {$mx + 0.2}] [expr {$my + 0.105}]
+rect metal1 [expr {$ddx - 0.15}] [expr {$my - 0.105}] [expr {$ddx + 0.15}] $ddy
 
 # run VBF under MNF: MN1 gates, MNF source, CF
 set vbf1 83.45
@@ -425,8 +476,6 @@ widen XMPA
 widen XMPB
 
 # run X below the row: MPR and MPA sources and wells, MPB drain
-set xline1 88.8
-set xline2 89.4
 lassign [term XMPR S] sx sy
 lassign [term XMPA S] ax ay
 lassign [term XMPB D] bx by
@@ -442,8 +491,6 @@ foreach {name x0} [list XMPR $sx XMPA $ax] {
 }
 
 # run FB in Metal4 to its trunk: MPA drain, MPB source and well
-set fbline1 90.3
-set fbline2 90.7
 lassign [term XMPA D] dx dy
 lassign [term XMPB S] sx sy
 rect metal4 [expr {$dx - 0.2}] $fbline1 [expr {$fbtrunk + 0.3}] $fbline2
@@ -456,7 +503,9 @@ rect metal3 [expr {$sx - 0.2}] [expr {$ry - 0.2}] [expr {$rx + 0.2}] [expr {$sy 
 
 # run IPR above the row: MPR drain and gate, MPA and MPB gates
 set ipr1 109.2
-set ipr2 109.8
+set ipr2 [expr {$ipr1 + 0.6}]
+set dline2 [expr {$ipr2 + 1.3}]
+set dline1 [expr {$dline2 - 0.6}]
 lassign [term XMPR D] iprx dy
 lassign [term XMPR G] gx gy
 rect metal3 [expr {$iprx - 0.2}] $ipr1 [expr {[lindex [term XMPB G] 0] + 0.2}] $ipr2
@@ -470,15 +519,17 @@ foreach name {XMPA XMPB} {
     rect metal4 [expr {$gx - 0.2}] [expr {$gy - 0.15}] [expr {$gx + 0.2}] $ipr2
     via via3 [expr {$gx - 0.15}] [expr {$ipr1 + 0.05}] [expr {$gx + 0.15}] [expr {$ipr2 - 0.05}] 0.05 0.05
 }
+via via3 [expr {$iprx - 0.15}] [expr {$ipr1 + 0.05}] [expr {$iprx + 0.15}] [expr {$ipr2 - 0.05}] 0.05 0.05
+rect metal4 [expr {$iprx - 0.3}] $ipr1 [expr {$iprx + 0.3}] $top
 
 # wire M4: source and well to the D trunk over the top, drain and gate to VSS
 lassign [term XM4 S] sx sy
 lassign [term XM4 D] dx dy
 lassign [term XM4 G] gx gy
 dot via2 $sx $sy 0
-rect metal3 [expr {$sx - 0.2}] [expr {$sy - 0.15}] [expr {$sx + 0.2}] 111.1
-rect metal3 [expr {$sx - 0.2}] 110.5 [lindex $dtrunk 1] 111.1
-via via3 [expr {[lindex $dtrunk 0] + 0.05}] 110.55 [expr {[lindex $dtrunk 1] - 0.05}] 111.05 0.05 0.05
+rect metal3 [expr {$sx - 0.2}] [expr {$sy - 0.15}] [expr {$sx + 0.2}] $dline2
+rect metal3 [expr {$sx - 0.2}] $dline1 [lindex $dtrunk 1] $dline2
+via via3 [expr {[lindex $dtrunk 0] + 0.05}] [expr {$dline1 + 0.05}] [expr {[lindex $dtrunk 1] - 0.05}] [expr {$dline2 - 0.05}] 0.05 0.05
 lassign [ringvia XM4 1.1 3] rx ry
 rect metal3 [expr {$sx - 0.2}] [expr {$ry - 0.2}] [expr {$rx + 0.2}] [expr {$sy + 0.2}]
 stack 4 $dx $dy
@@ -486,18 +537,31 @@ stack 4 $gx $gy
 rect metal4 [lindex $vss 0] [expr {$dy - 0.3}] [expr {$dx + 0.2}] [expr {$dy + 0.3}]
 rect metal4 [expr {$dx - 0.2}] [expr {$dy - 0.3}] [expr {$gx + 0.2}] [expr {$gy + 0.15}]
 
+# ring the pseudo-resistor group and M4 with p+ on VSS, strapped to the NMOS ring
+set group [bbox XM4]
+foreach name {XMPR XMPA XMPB} {
+    lassign [bbox $name] bx1 by1 bx2 by2
+    lset group 1 [expr {min([lindex $group 1], $by1)}]
+    lset group 2 [expr {max([lindex $group 2], $bx2)}]
+    lset group 3 [expr {max([lindex $group 3], $by2)}]
+}
+lassign $group gx1 gy1 gx2 gy2
+set ring2 [list [expr {$gx1 - $gap - $wide}] [expr {$gy1 - $gap - $wide}] [expr {$gx2 + $gap + $wide}] [expr {$gy2 + $gap + $wide}]]
+ring hvpsub {*}$ring2 $wide
+set strapx [expr {[lindex $ring2 0] + 2.0}]
+rect metal1 $strapx [expr {$ntop - $wide}] [expr {$strapx + 1.0}] [expr {[lindex $ring2 1] + $wide}]
+
 # Ports
 # label each port on a shape of the top cell, in the schematic's order
 puts "moltia_front: ports"
 port_label VDD metal4 [lindex $vddtrunk 0] [expr {$top - 1}] [lindex $vddtrunk 1] $top 1
 port_label VSS metal4 [lindex $vss 0] [expr {$top - 1}] [lindex $vss 1] $top 2
-lassign [term XM1A1 G0] gx gy
-port_label IN metal1 [expr {$gx - 0.2}] [expr {$gy - 0.105}] [expr {$gx + 0.2}] [expr {$gy + 0.105}] 3
-port_label FB metal4 [expr {$fbtrunk - 0.3}] 89.7 [expr {$fbtrunk + 0.3}] 90.7 4
-port_label D metal4 [lindex $dtrunk 0] 110.1 [lindex $dtrunk 1] 111.1 5
+port_label IN metal4 [expr {$intrunk - 0.3}] [expr {$top - 1}] [expr {$intrunk + 0.3}] $top 3
+port_label FB metal4 [expr {$fbtrunk - 0.3}] [expr {$top - 1}] [expr {$fbtrunk + 0.3}] $top 4
+port_label D metal4 [lindex $dtrunk 0] [expr {$top - 1}] [lindex $dtrunk 1] $top 5
 lassign [dict get $n2 IBN] y1 y2
-port_label IBN metal3 5.9 $y1 6.9 $y2 6
-port_label IBP metal4 [lindex $ibptrunk 0] [expr {$ibp2 - 1}] [lindex $ibptrunk 1] $ibp2 7
-port_label IPR metal3 [expr {$iprx - 0.2}] $ipr1 [expr {$iprx + 0.8}] $ipr2 8
+port_label IBN metal3 [lindex $vss 0] $y1 [expr {[lindex $vss 0] + 1.0}] $y2 6
+port_label IBP metal4 [lindex $ibptrunk 0] [expr {$top - 1}] [lindex $ibptrunk 1] $top 7
+port_label IPR metal4 [expr {$iprx - 0.3}] [expr {$top - 1}] [expr {$iprx + 0.3}] $top 8
 
 finish moltia_front
