@@ -163,11 +163,13 @@ test:
 	     END { if (!found) { print "error: tcltest printed no summary"; exit 1 } \
 	           printf "tcltest: %d passed, %d failed\n", passed, failed; exit (failed > 0 || total == 0) }' build/tests.log
 
-# whole sign-off run, the channel and then the drawn first stage
-FRONT_CONFIG := signoff/moltia_front.toml
+# whole sign-off run, the channel and then every drawn block
+BLOCK_CONFIGS := $(DRAWN:%=signoff/%.toml)
 
 signoff: netlists layout model
-	@status=0; signoff run $(CONFIG) || status=1; signoff run $(FRONT_CONFIG) || status=1; exit $$status
+	@status=0; for config in $(CONFIG) $(BLOCK_CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending:"

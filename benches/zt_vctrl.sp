@@ -47,10 +47,13 @@ if minimum(zt) < 0
   quit 1
 end
 
-* top, bottom and span of the curve
+* top and bottom of the curve, and the span between the pin ends as the gain_span row takes it
 let top = maximum(zt)
 let bottom = minimum(zt)
-let span = top - bottom
+let first = zt[0]
+let last = zt[points - 1]
+let span = first - last
+let rise = top - first
 if span < 1
   echo "error: the gain pin moves Zt by less than 1 dB"
   quit 1
@@ -77,11 +80,10 @@ if (onset < 0) | (full < 0)
   echo "error: the curve does not cross top - 0.5 dB or bottom + 0.5 dB"
   quit 1
 end
-let first = zt[0]
-let last = zt[points - 1]
 echo "zt_lo_db = $&first"
 echo "zt_hi_db = $&last"
 echo "span_db = $&span"
+echo "rise_db = $&rise"
 echo "vctrl_onset_v = $&onset"
 echo "vctrl_full_v = $&full"
 

@@ -196,6 +196,7 @@ each over 30 fixed-seed samples at tt. Every sample meets its limit.
 
 The S2 to D offset at the lowest gain (VCTRL = 3.3 V) is the figure to
 watch, because M7 is fully on there and carries any offset into D as DC
-current. At 0.71 mV across an M7 of a few hundred ohms, that current is an
-estimated 2 to 3 uA against the 50 uA in M4 (a hand estimate, not a
-simulation). The run took 157 s of wall time with ``-j 2``.
+current. The model bench prints r7_ohm = 143 for M7 at VCTRL = 3.3 V at
+tt (``signoff sim signoff/moltia.toml model --corner tt``), so 0.71 mV
+across it drives about 5 uA into D against the 50 uA in M4 (a hand
+estimate from those two figures, not a simulation of the offset). The run took 157 s of wall time with ``-j 2``.

@@ -25,8 +25,10 @@ now covers it. Every run named here is part of
      - serious
      - M1 and M1r at a moderate gm/Id on short devices, K = 1, C2/C1 = 26,
        gain recovered in the drive stage.
-     - ``bandwidth`` row (``zt.bw_mhz``) at every corner, and ``pm.fu_mhz``,
-       the first-stage crossover, printed beside the phase margin.
+     - ``bandwidth`` row (``zt.bw_mhz``) at every corner, and the
+       ``front_crossover`` row of ``signoff/moltia_front.toml``, which
+       judges the first-stage crossover at Cp 200 fF. ``pm.fu_mhz`` prints
+       the same crossover at Cp 20 and 200 fF and is judged by no row.
    * - 2
      - A pseudo-resistor with a fixed gate moves by four to five decades
        over the corners, so no sizing meets both the low-frequency corner
@@ -34,15 +36,18 @@ now covers it. Every run named here is part of
      - serious
      - Every anti-parallel pair takes its gate from a replica that carries
        about 1 nA from the reference and sits on the pair's own DC level.
-     - ``startup`` row (``startup.settle_ms``) at every corner, and
-       ``zt.lf_khz``, the low-frequency -3 dB point, at every corner.
+     - ``startup`` row (``startup.settle_ms``) at every corner.
+       ``zt.lf_khz``, the low-frequency -3 dB point, is printed at every
+       corner and judged by no row.
    * - 3
      - The gain span left out the follower's output resistance, giving
        4.1 to 4.8 dB against the 6 dB row.
      - serious
-     - Span computed as a ((1 - a) RD + R7 + Ro) / (a R7 + Ro), with the
-       follower gain a set near 0.78 by the coupling divider, a wide M5 and
-       a low-resistance M7.
+     - Span computed as a ((1 - a) RD + R7 + Ro) / (a R7 + Ro), with a
+       wide M5 and a low-resistance M7. Here a is the gain from D to S2,
+       near 0.78, which is the source follower's own gain from G2 to S2
+       (0.995 as the model bench prints it) times the divider of Cc with CG
+       and the gate of M5.
      - ``gain_span`` row (``span.span_db``) at every corner.
    * - 4
      - The drive gain was taken as gm8 RL alone, which leaves 17.0 to
@@ -69,9 +74,11 @@ now covers it. Every run named here is part of
        drive stage does, and the replica M1r, which has its own cascode,
        keeps following IN while X is clipped. The model bounds X at the
        measured room and the current of M8 at the measured output levels.
-     - ``readout_q2100.x_peak_mv`` and ``readout_q210.x_peak_mv``, and
-       ``model.xhi_mv`` and ``model.xlo_mv`` of the model bench at every
-       corner. The ``oscillator`` bench runs the model into both limits.
+     - The ``readout_q2100`` and ``readout_q210`` rows, whose benches
+       print the X peak (``x_peak_mv``) beside the figure they judge. The
+       model bench prints the room it fits (``model.xhi_mv`` and
+       ``model.xlo_mv``) at every corner, and the ``oscillator`` bench runs
+       the model into both limits. No row judges these printed figures.
    * - 7
      - The Q 2100 readout from rest needs about 3 ms of simulated time.
      - minor

@@ -9,7 +9,8 @@ Xfront VDD VSS IN FB D IBN_F IBP_F IPR_F moltia_front
 Xfollower VDD VSS D DF S2 VCTRL IBN_S IBP_S IPR_S moltia_follower
 Xdrive VDD VSS S2 OUT IBN_D IPR_D moltia_drive
 
-* estimated wire loads
+* Estimated loads of the wiring between blocks. Each drawn block carries its
+* own extracted wiring, so these stand only for the straps that join them.
 XWIN IN VSS cparasitic C=4f
 XWD D VSS cparasitic C=8f
 XWS2 S2 VSS cparasitic C=8f
