@@ -22,9 +22,20 @@ GROUPS = {
         ("MPR, MPA, MPB, M4", r"XMP[RAB]$|XM4$"),
         ("RCP", r"XRCP"),
     ],
-    "moltia_bias": [],
+    "moltia_bias": [
+        ("MN0 to MN4, cascodes", r"XMN[0-4]|XMNC?E"),
+        ("MN5", r"XMN5$"),
+        ("MNF, MNFO", r"XMNFO?$"),
+        ("MP0 to MP4, cascodes, MPCB", r"XMP[0-4]|XMPE|XMPCB"),
+        ("MPS, MPF, MPSO, MPDO", r"XMP(S|F|SO|DO)$"),
+    ],
     "moltia_follower": [],
-    "moltia_drive": [],
+    "moltia_drive": [
+        ("C3", r"XC3_"),
+        ("M8, M0, M9, M0C", r"XM[089]"),
+        ("MPA, MPB, MR", r"XMP[AB]$|XMR$"),
+        ("RB and RL", r"XR[BL]"),
+    ],
 }
 
 CAPTION = 255
