@@ -224,3 +224,76 @@ now counts a cycle only when the signal rises through three quarters of the
 swing after it has been below one quarter, and takes the amplitude of each
 nominal period from its highest and lowest sample, not from local extrema.
 A test case with such a notch reads 1 MHz.
+
+First-stage ports inside the block
+----------------------------------
+
+The first drawing of the stage left IN on the M1 gate line inside the PMOS
+ring and FB on its Metal4 trunk 30 um below the top, and the channel joined
+them only in SPICE, so the 25 um of wire between them was neither drawn nor
+extracted. IN now leaves the M1 gate line through a Via1 and Via2 stack,
+runs on Metal3 to a Metal4 trunk beside the FB trunk, and both end on the
+top edge with D, IPR, IBP, VDD and VSS. MCA moved up by 1.5 um to make room
+for the stack above the M1 gate line.
+
+First-stage sink row after the dummies
+--------------------------------------
+
+With a dummy at each end of the MN1 row, its Metal3 buses still ended at
+their old x, short of the last MN1 unit. Its source was left on no net, so
+LVS found six NMOS groups against five, and the via on that strip broke the
+Metal3 area rule (M3.d). The buses now end at the right-hand dummy.
+
+Net names lost in the wired schematics
+--------------------------------------
+
+xschem names a net only from a label or a port, not from the ``lab``
+attribute of a wire. The first wired sheets of every block netlisted their
+inner nets as net1, net2 and so on, which the benches that probe
+``xdrive.g8`` or ``xfollower.g2`` could no longer find. Every named inner net now carries a net label on one of its wires, and
+the sorted device lines of each netlist match the label-only sheets.
+
+Drawn-block tap and via rules
+-----------------------------
+
+In the bias block, the tie bars of the dummies and of several sources ended
+at the edge of the tap bar, whose Metal1 the ``tap`` wrapper insets by
+0.02 um. Those devices were left floating (LVS counted 17 NMOS and 17 PMOS
+against 13 of each) and the extracted channel settled with OUT at 0.10 V.
+The bars now run to the middle of the tap bar. Vias 0.16 um tall under the
+0.4 um VSS bus got no cut at all, which Magic reports only as problems on
+GDS output. They now span the bus height. In the follower, the dummy gate
+ties started 0.02 um from the ring's Metal1 (M1.b), and in the drive stage
+the generator's Metal2 pads on the 0.5 um gates and on the 0.5 um rppd heads
+were under the Metal2 area rule (M2.d). The gate ties start on the ring,
+the drive transistors take ``viagate 0`` with Via1 pads of their own, and
+every used rppd head gets a 0.5 um by 0.4 um Metal2 pad.
+
+Drawn-block connections
+-----------------------
+
+The first follower drawing joined each cascode source only to the drain
+above it, which gave 30 separate P6 nodes where the schematic has one, and
+its G2R stub stopped 0.47 um short of the M5R drain bus. Metal3 buses now run
+over the lower-row drains, and the stub reaches the first strip. The
+G2 TopMetal1 strap ended 0.8 um from the CC top plates (TM1.b), the replica
+well sat 0.3 um from the S2 well of M5 (NW.b1), and in the drive stage RL
+and RB sat so close that their EXTBlock margins broke EXTB.b. Each was moved
+apart.
+
+Capacitors over the generator's size
+------------------------------------
+
+The kit's cap_cmim generator stops at 30 um. CC (31.5 um square) and C3
+(39 um square) are drawn as four equal units in parallel with the same total
+area, which LVS merges, and the follower's RC (85 um long) as two halves in
+series, because one strip is taller than the block.
+
+Missed labels in the layout scripts
+-----------------------------------
+
+When ``findlabel`` misses a label, Magic prints a warning and leaves the box
+where it was, so a misspelled terminal read silently as the coordinates of
+the previous one. The ``term`` wrapper now parks the box first and stops the
+script when it has not moved. All four blocks drew the same GDS after the
+change.

@@ -73,9 +73,14 @@ proc bbox {name} {
     return $b
 }
 
+# Magic only warns when findlabel misses and leaves the box where it was, so the box is parked first.
 proc term {name label} {
+    box -9999 -9999 -9999 -9999
     findlabel $name/$label
     lassign [box values] x1 y1
+    if {$x1 == -9999 && $y1 == -9999} {
+        error "no label $label in $name"
+    }
     return [list $x1 $y1]
 }
 

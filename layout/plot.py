@@ -29,7 +29,15 @@ GROUPS = {
         ("MP0 to MP4, cascodes, MPCB", r"XMP[0-4]|XMPE|XMPCB"),
         ("MPS, MPF, MPSO, MPDO", r"XMP(S|F|SO|DO)$"),
     ],
-    "moltia_follower": [],
+    "moltia_follower": [
+        ("M6, MP0, MPR", r"XM6C?_|XMP0C?_|XMPRC?_|XD[UC]_"),
+        ("M5", r"XM5$"),
+        ("CC and CG", r"XC[CG]"),
+        ("M7", r"XM7$"),
+        ("M5R, M4R", r"XM[54]R"),
+        ("MRR, MRA, MRB, MN0, MN1", r"XMR|XMN|XD[RN]"),
+        ("RC", r"XRC"),
+    ],
     "moltia_drive": [
         ("C3", r"XC3_"),
         ("M8, M0, M9, M0C", r"XM[089]"),
