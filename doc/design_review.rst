@@ -4,7 +4,9 @@ Plan review
 The plan of the channel was reviewed before any design work, by reading and
 hand calculation only. A second reading of the plan and the specification
 added case 8 later, and a reading of the channel's operating points and
-gain law at the five corners, once it simulated, added cases 9 and 10.
+gain law at the five corners, once it simulated, added cases 9 and 10. A
+reading of the drawn first stage and of the schematic sheets added cases 11
+and 12.
 The table gives each failing case, the change it caused and the run that
 now covers it. Every run named here is part of
 ``signoff run signoff/moltia.toml`` unless the table says otherwise.
@@ -90,13 +92,17 @@ now covers it. Every run named here is part of
      - No sign-off configuration requires DRC and LVS of the drawn first
        stage, so a spacing error or a wrong well tie would pass.
      - serious
-     - The first stage is drawn by ``layout/moltia_front.tcl`` and has a
+     - Every block is drawn by a Magic script in ``layout/`` and has a
        configuration of kind analog of its own, which requires zero DRC
-       errors and an LVS match, and every channel row simulates its
-       extracted netlist.
-     - ``signoff run signoff/moltia_front.toml`` (drc, lvs, the
-       ``front_crossover`` row and two planted faults caught by lvs), and
-       the channel rows of ``signoff/moltia.toml``.
+       errors, an LVS match and one row on the block alone. Every channel
+       row simulates the extracted netlists of the blocks that its bench
+       contains.
+     - ``signoff run`` of ``signoff/moltia_bias.toml``,
+       ``moltia_front.toml``, ``moltia_follower.toml`` and
+       ``moltia_drive.toml`` (drc, lvs and each block's row, and in
+       ``moltia_front.toml`` two planted faults caught by lvs), and the
+       channel rows of ``signoff/moltia.toml``, which its
+       ``spec/table.md`` labels met with no schematic view.
    * - 9
      - At ss_hot the NMOS cascode MN2C of the bias block, under the
        cascode-gate diode MPCB, leaves saturation (Vds 0.20 V against a
@@ -123,3 +129,29 @@ now covers it. Every run named here is part of
      - The ``zt_vctrl`` bench of ``benches/datasheet.toml`` at the five
        corners, run by ``make datasheet`` outside CI (extracted first
        stage), and the curve of Zt against VCTRL in ``doc/datasheet.rst``.
+   * - 11
+     - The drawn first stage left IN and FB inside the block and joined
+       them only in SPICE, so 25 um of input wire was neither drawn nor
+       extracted. The reference diode MND sat at the end of its row, the
+       NMOS rows had no dummies, M1's well and the pseudo-resistor wells had
+       no p+ ring, and the dummy capacitor ring took more area than C1 and
+       C2.
+     - serious
+     - IN and FB end side by side on the top edge, with every other port on
+       an edge. MND sits in the middle of its row, with a dummy at each end
+       of both NMOS rows, and p+ rings on VSS surround M1's well and the
+       pseudo-resistor group. The dummy capacitors were removed (the
+       README's layout section gives the kit's mismatch figure behind it).
+     - LVS of ``signoff/moltia_front.toml``, its ``front_crossover`` row,
+       and the channel rows of ``signoff/moltia.toml`` on the extracted
+       stage.
+   * - 12
+     - The four schematics placed devices on a grid joined only by net
+       labels, so a sheet showed no topology.
+     - minor
+     - Every sheet is redrawn with wires, signal left to right and the
+       supplies at top and bottom. Net labels remain on long bias returns
+       and bodies, and name the inner nets.
+     - LVS of each block's configuration, and the sorted device lines of
+       each netlist, which are the same as before the redraw apart from the
+       removed wire loads.

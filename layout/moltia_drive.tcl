@@ -259,10 +259,9 @@ cut via3 $d0x $m9d0
 # set the Metal5 levels over the ring top, REF and IBN on the lower one
 set biasy [expr {$m9top + 0.6}]
 set outy [expr {$m9top + 1.4}]
-set arrayy [expr {$ringy2 + 1.0}]
 
 # raise REF from the M0 gate through the M0C drain
-riser $refx $m0gate [expr {$arrayy + 0.2}]
+riser $refx $m0gate $biasy
 cut via3 $refx $m0gate
 cut via3 $refx [middle $m9buses REF]
 cut via4 $refx $biasy
@@ -381,79 +380,89 @@ rect metal4 [expr {$g8a - 0.2}] [expr {$g8y - 0.2}] [expr {$g8b + 0.2}] [expr {$
 # Resistors
 puts "moltia_drive: RB and RL"
 
-# RB takes four strips in series and a dummy, RL two strips and a dummy
-set rbparams {w 0.5 l 21.5 nx 5 b 0 bar 0 guard 0}
-set rlparams {w 2 l 16.4 nx 3 b 0 bar 0 guard 0}
+# Draw RB and RL each as one strip with a dummy beside it, turned to lie along
+# the top edge with R1 to the east. RB runs above C3 with its dummy on the edge,
+# and RL lies under RB over the ring with its dummy below.
+set rbparams {w 0.5 l 86 nx 2 b 0 bar 0 guard 0}
+set rlparams {w 2 l 32.8 nx 2 b 0 bar 0 guard 0}
 # RL stands off RB so their EXTBlock margins keep 0.31 um apart (EXTB.b)
 set extgap 0.7
-# put the REF end of RB over the REF riser, and RL to its west
-device XRB rppd $rbparams $refx $arrayy
-lassign [moveto XRB [expr {2 * $refx - [lindex [term XRB R2_0] 0]}] $arrayy] rbx1
-device XRL rppd $rlparams $rbx1 $arrayy
-lassign [bbox XRL] x1 - x2
-moveto XRL [expr {2 * $x1 - $x2 - $extgap}] $arrayy
+
+# place a strip cell turned a quarter, which keeps its lower left at x y
+proc lay {name params x y} {
+    device $name rppd $params $x $y
+    select cell $name
+    rotate 90
+    select clear
+    return [bbox $name]
+}
+lassign [lay XRB $rbparams 0.5 [expr {$cy2 + 0.5}]] - rby1 rbx2
+lassign [lay XRL $rlparams 0 0] - - x2 y2
+moveto XRL [expr {($ringx + $ringx2 - $x2) / 2.0}] [expr {$rby1 - $extgap - $y2}]
 extblock {XRB XRL}
+
+# the dummy rail of RB runs down past its east end, and the east edge lies beyond it
+set rail [expr {$rbx2 + 0.5}]
+set east [expr {$rail + 0.5}]
 
 # pad every head used on Metal2, above the minimum area
 proc head {name label} {
     lassign [term $name $label] x y
-    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.2}]
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
     return [list $x $y]
 }
-proc link {name first second} {
-    lassign [head $name $first] xa y
-    lassign [head $name $second] xb
-    rect metal2 [expr {$xa - 0.25}] [expr {$y - 0.2}] [expr {$xb + 0.25}] [expr {$y + 0.2}]
-}
-link XRB R1_0 R1_1
-link XRB R2_1 R2_2
-link XRB R1_2 R1_3
-link XRL R1_1 R1_2
 
-# connect REF and IBN at the bottom of RB
-lassign [head XRB R2_0] x y
+# take REF from the west end of RB back over the dummy, and down beside C3 to the REF level
+lassign [head XRB R2_1] x y
+lassign [term XRB R2_0] - dy
+set refdrop [expr {($cx2 + $ringx) / 2.0}]
 dot via2 $x $y 0
-cut via3 $refx $y
-lassign [head XRB R2_3] ibx iby
+rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$dy + 0.2}]
+rect metal3 [expr {$x - 0.2}] [expr {$dy - 0.2}] [expr {$refdrop + 0.2}] [expr {$dy + 0.2}]
+cut via3 $refdrop $dy
+riser $refdrop $biasy $dy
+cut via4 $refdrop $biasy
+rect metal5 [expr {$refdrop - 0.2}] [expr {$biasy - 0.2}] $refa [expr {$biasy + 0.2}]
+
+# take IBN from the east end of RB down past the ring to the IBN level
+lassign [head XRB R1_1] ibneast y
+dot via2 $ibneast $y 0
+cut via3 $ibneast $y
+riser $ibneast $biasy $y
+cut via4 $ibneast $biasy
 lassign [gate_via {*}[lindex $m9bpads 2] $reach] ibnpad ibngate
 cut via3 $ibnpad $ibngate
-riser $ibnpad $ibngate $iby
-dot via2 $ibx $iby 0
-rect metal3 [expr {min($ibx, $ibnpad) - 0.2}] [expr {$iby - 0.2}] [expr {max($ibx, $ibnpad) + 0.2}] [expr {$iby + 0.2}]
-cut via3 $ibnpad $iby
+riser $ibnpad $ibngate $biasy
 
-# connect OUT at the bottom of RL, and take VDD from its other end to the north edge
-lassign [head XRL R2_2] ox oy
+# connect OUT at the west end of RL, and take VDD from its east end to the east edge
+lassign [head XRL R2_0] ox oy
 dot via2 $ox $oy 0
 cut via3 $ox $oy
 riser $ox $outy $oy
 cut via4 $ox $outy
-lassign [head XRL R2_1] vx vy
-lassign [bbox XRL] rlx1
-set vddx [expr {$rlx1 - 0.8}]
+lassign [head XRL R1_0] vx vy
 dot via2 $vx $vy 0
-rect metal3 [expr {$vddx - 0.2}] [expr {$vy - 0.2}] [expr {$vx + 0.2}] [expr {$vy + 0.2}]
-cut via3 $vddx $vy
-rect metal4 [expr {$vddx - 0.3}] [expr {$vy - 0.2}] [expr {$vddx + 0.3}] $cy2
+rect metal3 [expr {$vx - 0.2}] [expr {$vy - 0.3}] $east [expr {$vy + 0.3}]
 
-# tie the dummy strips to the ring on Metal1, both ends
-proc dummy {name index side ringtop} {
-    lassign [head $name R1_$index] x top
-    lassign [head $name R2_$index] x bottom
-    lassign [bbox $name] x1 - x2
-    set rail [expr {$side eq "left" ? $x1 - 0.5 : $x2 + 0.5}]
-    rect metal1 [expr {min($x, $rail) - 0.15}] [expr {$top - 0.15}] [expr {max($x, $rail) + 0.15}] [expr {$top + 0.15}]
-    rect metal1 [expr {$rail - 0.15}] [expr {$ringtop - 0.3}] [expr {$rail + 0.15}] [expr {$top + 0.15}]
-    rect metal1 [expr {$x - 0.15}] [expr {$ringtop - 0.3}] [expr {$x + 0.15}] $bottom
+# short a dummy strip end to end on Metal1, and take it down a rail at x onto the ring top
+proc dummy {name index rail} {
+    global ringx2 ringy2 wide
+    lassign [head $name R2_$index] xw y
+    lassign [head $name R1_$index] xe
+    rect metal1 [expr {$xw - 0.15}] [expr {$y - 0.15}] [expr {max($xe, $rail) + 0.15}] [expr {$y + 0.15}]
+    rect metal1 [expr {$rail - 0.15}] [expr {$ringy2 - $wide}] [expr {$rail + 0.15}] [expr {$y + 0.15}]
+    if {$rail > $ringx2} {
+        rect metal1 [expr {$ringx2 - $wide}] [expr {$ringy2 - $wide}] [expr {$rail + 0.15}] $ringy2
+    }
 }
-dummy XRB 4 right $ringy2
-dummy XRL 0 left $ringy2
+dummy XRL 1 [lindex [term XRL R1_1] 0]
+dummy XRB 0 $rail
 
 # run OUT and IBN in Metal5 to the east
-set outx1 [expr {[lindex $outx 0] - 0.2}]
-rect metal5 $outx1 [expr {$outy - 0.2}] $ringx2 [expr {$outy + 0.2}]
+set outx1 [expr {min($ox, [lindex $outx 0]) - 0.2}]
+rect metal5 $outx1 [expr {$outy - 0.2}] $east [expr {$outy + 0.2}]
 set ibnx [expr {$ringx2 - $wide - 0.6}]
-rect metal5 [expr {$ibnpad - 0.2}] [expr {$biasy - 0.2}] [expr {$ibnx + 0.2}] [expr {$biasy + 0.2}]
+rect metal5 [expr {$ibnpad - 0.2}] [expr {$biasy - 0.2}] [expr {$ibneast + 0.2}] [expr {$biasy + 0.2}]
 cut via4 $ibnpad $biasy
 cut via4 $ibnx $biasy
 riser $ibnx [expr {$ringy + 0.2}] $biasy
@@ -461,10 +470,10 @@ riser $ibnx [expr {$ringy + 0.2}] $biasy
 # Ports
 # label each port on a shape of the top cell, in the schematic's order
 puts "moltia_drive: ports"
-port_label VDD metal4 [expr {$vddx - 0.3}] [expr {$cy2 - 1}] [expr {$vddx + 0.3}] $cy2 1
+port_label VDD metal3 [expr {$east - 1}] [expr {$vy - 0.3}] $east [expr {$vy + 0.3}] 1
 port_label VSS metal1 [expr {$xm - 1}] $ringy [expr {$xm + 1}] [expr {$ringy + $wide}] 2
 port_label S2 metal4 0 [expr {$s2y - 0.7}] 1.2 [expr {$s2y + 0.7}] 3
-port_label OUT metal5 [expr {$ringx2 - 1}] [expr {$outy - 0.2}] $ringx2 [expr {$outy + 0.2}] 4
+port_label OUT metal5 [expr {$east - 1}] [expr {$outy - 0.2}] $east [expr {$outy + 0.2}] 4
 port_label IBN metal4 [expr {$ibnx - 0.2}] $ringy [expr {$ibnx + 0.2}] [expr {$ringy + 1}] 5
 port_label IPR metal4 [expr {$iprx - 0.2}] $ringy [expr {$iprx + 0.2}] [expr {$ringy + 1}] 6
 

@@ -65,7 +65,7 @@ array set casname {M XM6C P XMP0C R XMPRC E XDC}
 array set pnet {M P6 P P0 R PR}
 array set drain {M S2 P PB R DR}
 
-set mx 8.5
+set left 0.6
 set my 42.5
 set defs {}
 
@@ -84,6 +84,7 @@ lassign [dict get $c G] cgatex cgate
 # Shift the cascode row so each cascode source lies under its upper drain,
 # which joins them with a straight Metal2 bridge.
 set shift [expr {$udrain - $csource}]
+set mx [expr {$left + 0.7 + 1.8 - min(0, $shift)}]
 set cy $my
 set uy [expr {$my + $rowheight}]
 set columns [llength $pattern]
@@ -120,7 +121,7 @@ set rb [expr {$cy - 1.8}]
 set rt [expr {$uy + $rowheight + 1.8}]
 rect nwell [expr {$rl - 0.7}] [expr {$rb - 0.7}] [expr {$rr + 0.7}] [expr {$rt + 0.7}]
 ring hvnsub $rl $rb $rr $rt
-set top [expr {$rt + 0.7}]
+set welltop [expr {$rt + 0.7}]
 set edge [expr {$rr + 0.7}]
 
 # put the upper sources on the VDD bus
@@ -198,52 +199,60 @@ via via3 [expr {$x - 0.1}] [expr {[lindex $busof(PB) 0] + 0.05}] [expr {$x + 0.1
 # Cascode-gate resistor
 puts "moltia_follower: RC"
 
-# VSS rail and G2R line along the bottom edge, devices above them
-set vssrail {0 0.8}
-set g2rline {1.2 1.6}
-set base 2.5
+# Lay RC as one strip along the top edge, turned so that R1 faces east. The
+# PB end sits over a gate pad of the upper row and the IBP end over the IBP
+# line, so each end drops straight down in Metal4.
+set rcparams {w 0.5 l 85 b 0 bar 0 guard 0}
+device XRC rppd $rcparams 0 0
+select cell XRC
+rotate 90
+select clear
+set reach [expr {[lindex [term XRC R1] 0] - [lindex [bbox XRC] 0]}]
 
-# Draw RC as two 42.5 um halves in series, which LVS merges. The PB end sits
-# on the PB bus and the IBP end on the cascode gate line.
-set rcparams {w 0.5 l 42.5 b 0 bar 0 guard 0}
-set rcend [lindex [dict get [sample rppd $rcparams R1] R1] 1]
-device XRCA rppd $rcparams 0.8 [expr {[lindex $busof(PB) 0] + 0.25 - $rcend}]
-device XRCB rppd $rcparams 2.6 [expr {$ibpgate - $rcend}]
-extblock {XRCA XRCB}
-set rcright [expr {[lindex [bbox XRCB] 2] + 0.18}]
+# take the first gate pad that keeps RC inside the west margin
+set k 1
+while {$colx($k) + $ugatex - $reach < $left} {
+    incr k
+}
+set pbx [expr {$colx($k) + $ugatex}]
+select cell XRC
+move to [snap [expr {$pbx - $reach}]] [snap [expr {$welltop + 0.5}]]
+select clear
+extblock XRC
+set top [expr {[lindex [bbox XRC] 3] + 0.5}]
 
 # enlarge each end pad to the Metal2 minimum area
-foreach name {XRCA XRCB} {
-    foreach end {R1 R2} {
-        lassign [term $name $end] x y
-        rect metal2 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.2}]
-    }
+foreach end {R1 R2} {
+    lassign [term XRC $end] x y
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
 }
 
-# join the two halves below RC B
-lassign [term XRCA R2] ax ay
-lassign [term XRCB R2] bx by
-rect metal2 [expr {$ax - 0.2}] [expr {$ay - 0.2}] [expr {$bx + 0.2}] [expr {$ay + 0.2}]
-rect metal2 [expr {$bx - 0.2}] [expr {$ay - 0.2}] [expr {$bx + 0.2}] [expr {$by + 0.2}]
-
-# run the PB bus onto RC A
-lassign [term XRCA R1] x y
-rect metal3 [expr {$x - 0.2}] [lindex $busof(PB) 0] $first(PB) [lindex $busof(PB) 1]
+# drop the PB end onto the upper gate line
+lassign [term XRC R1] x y
 dot via2 $x $y 0
+dot via3 $x $y
+lift $x $pbgate
+dot via3 $x $pbgate
+rect metal4 [expr {$x - 0.2}] [expr {$pbgate - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 
 # Take IBP off the cascode gate line between two Metal2 strips, then in Metal4
-# onto RC B and out to the left edge.
+# out to the left edge and up to RC.
 set ibpx [expr {$colx(1) + ($udrain + $pitch + $shift + $cdrain) / 2.0}]
 lift $ibpx $ibpgate
 dot via3 $ibpx $ibpgate
 rect metal4 0 [expr {$ibpgate - 0.3}] [expr {$ibpx + 0.2}] [expr {$ibpgate + 0.3}]
-lassign [term XRCB R1] x y
+lassign [term XRC R2] x y
 dot via2 $x $y 0
 dot via3 $x $y
-rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] $ibpgate
+rect metal4 [expr {$x - 0.2}] $ibpgate [expr {$x + 0.2}] [expr {$y + 0.2}]
 
 # Pseudo-resistor and IBN mirror
 puts "moltia_follower: MRR, MRA, MRB, MN0 and MN1"
+
+# VSS rail and G2R line along the bottom edge, devices above them
+set vssrail {0 0.8}
+set g2rline {1.2 1.6}
+set base 2.5
 
 # MRR split around MRA and MRB, MN0 split around MN1, dummies at both ends
 set mrparams {w 1 l 2 nf 1 m 1 guard 0 botc 0 viagate 0}
@@ -251,7 +260,7 @@ set mnparams {w 2 l 2 nf 1 m 1 guard 0 botc 0 viagate 0}
 set mrnames {XDR1 XMRR_a XMRA XMRB XMRR_b XDR2}
 set mnnames {XDN1 XMN0_a XMN1 XMN0_b XDN2}
 set ngap 0.62
-set nl [expr {$rcright + 1.2}]
+set nl $left
 set nb $base
 set inner [expr {$nb + 0.6}]
 
@@ -486,7 +495,7 @@ rect metal1 [expr {$m5x - 0.7}] [expr {$g2y - 0.105}] [expr {$lx + 0.2}] [expr {
 set g2x [expr {$m5x - 0.45}]
 dot via1 $g2x $g2y
 set tabx [expr {$ccright + $cctab / 2.0}]
-rect metal5 $ccright [expr {$g2y - 1.0}] [expr {$ccright + $cctab}] [expr {$g2y + 1.0}]
+rect metal5 $ccright [expr {min($g2y, $cctop) - 1.0}] [expr {$ccright + $cctab}] [expr {$g2y + 1.0}]
 rect metal2 [expr {$tabx - 0.2}] [expr {$g2y - 0.2}] $g2x [expr {$g2y + 0.2}]
 dot via2 $tabx $g2y
 dot via3 $tabx $g2y
@@ -602,9 +611,9 @@ rect metal4 [expr {$dx - 0.3}] [lindex $vssrail 0] [expr {$dx + 0.3}] [expr {$dy
 via via3 [expr {$dx - 0.25}] [expr {[lindex $vssrail 0] + 0.05}] [expr {$dx + 0.25}] [expr {[lindex $vssrail 1] - 0.05}] 0.05 0.05
 
 # Supplies
-# run the VSS rail under the lower band, and VDD from the ring top to the top edge
+# run the VSS rail under the lower band, and VDD from the ring top to the top edge east of RC
 rect metal3 $nl [lindex $vssrail 0] [expr {$drr + 0.6}] [lindex $vssrail 1]
-set vddx [expr {($rl + $rr) / 2.0}]
+set vddx [expr {([lindex [bbox XRC] 2] + $rr) / 2.0}]
 via via1 [expr {$vddx - 0.4}] [expr {$rt - 0.5}] [expr {$vddx + 0.4}] [expr {$rt - 0.1}]
 via via2 [expr {$vddx - 0.4}] [expr {$rt - 0.5}] [expr {$vddx + 0.4}] [expr {$rt - 0.1}] 0.05 0.05
 rect metal3 [expr {$vddx - 0.5}] [expr {$rt - 0.55}] [expr {$vddx + 0.5}] $top

@@ -112,7 +112,11 @@ for label, pattern in GROUPS[name]:
     if found.empty():
         sys.exit("plot.py: no instance of %s matches %s" % (name, pattern))
     top.shapes(frame).insert(pya.DPolygon(found))
-    write(label, found.left, found.bottom - 1.1 * size, 0.8 * size)
+    # name a flat group at its right end, any other below its frame
+    if found.height() < 1.5 * size:
+        write(label, found.right + 0.5 * size, found.bottom - 0.4 * size, 0.8 * size)
+    else:
+        write(label, found.left, found.bottom - 1.1 * size, 0.8 * size)
 
 # scale bar and caption below the cell
 bar_y = box.bottom - 2.0 * size
@@ -138,7 +142,7 @@ view.set_config("text-visible", "true")
 view.set_config("text-color", "#000000")
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.zoom_fit()
+view.zoom_box(top.dbbox().enlarged(4.0 * size, 1.0 * size))
 
 view.save_image(png_path, 900, 800)
 print("plot.py: wrote %s, %d bytes" % (png_path, os.path.getsize(png_path)))
