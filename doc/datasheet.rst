@@ -80,10 +80,11 @@ Results
 The figures below come from ``signoff run signoff/moltia.toml`` at the
 corners tt, ss_cold (3.0 V, -20 C), ss_hot (3.0 V, 85 C), ff_cold (3.6 V,
 -20 C) and ff_hot (3.6 V, 85 C), with Cp 100 fF and VCTRL 1.5 V unless the
-row says otherwise. In the view column, extracted means that moltia_front
-is simulated from its extracted layout (capacitance only) and the other
-blocks from their schematics. Model means the Verilog-A model with its
-parameters from block runs of that view at the same corner.
+row says otherwise. In the view column, extracted means that every block
+is simulated from its extracted layout (capacitance only). Model means the
+Verilog-A model with its parameters from block runs of the extracted blocks
+at the same corner. The drive stage gain is simulated on the drive stage
+alone, fed from a 450 Ohm source with its bias from bench sources.
 
 .. list-table::
    :header-rows: 1
@@ -97,38 +98,38 @@ parameters from block runs of that view at the same corner.
      - view
    * - transimpedance at 1 MHz (dBOhm)
      - at least 110
-     - 128.1
-     - 126.6
+     - 128.3
+     - 126.8
      - ff_hot
      - extracted
    * - transimpedance, 12 mismatch samples at tt (dBOhm)
      - at least 110
      -
      - 127.4
-     - sample 7
+     - sample 9
      - extracted
    * - -3 dB bandwidth (MHz)
      - at least 5
-     - 6.94
-     - 6.10
+     - 6.85
+     - 6.03
      - ss_hot
      - extracted
    * - Zt change, Cp 20 to 200 fF (dB)
      - at most 1
-     - 0.075
-     - 0.098
+     - 0.077
+     - 0.100
      - ss_hot
      - extracted
    * - input noise at 2 MHz (fA/rtHz)
      - at most 350
-     - 204
-     - 218
+     - 200
+     - 214
      - ff_hot
      - extracted
    * - gain span over VCTRL (dB)
      - at least 6
-     - 9.20
-     - 8.91
+     - 9.10
+     - 8.79
      - ss_hot
      - extracted
    * - drive stage gain (dB)
@@ -136,11 +137,11 @@ parameters from block runs of that view at the same corner.
      - 23.1
      - 21.0
      - ff_hot
-     - schematic
+     - extracted
    * - phase margin, Cp 20 and 200 fF (deg)
      - at least 55
-     - 87.4
-     - 87.2
+     - 87.6
+     - 87.5
      - ff_cold
      - extracted
    * - power (mW)
@@ -151,52 +152,55 @@ parameters from block runs of that view at the same corner.
      - extracted
    * - readout, 1.147 MHz, Q 2100 (dBOhm)
      - at least 110 at tt
-     - 128.1
+     - 128.2
      -
      -
      - extracted
    * - readout, 3.789 MHz, Q 210 (dBOhm)
      - at least 110
-     - 127.1
-     - 125.6
+     - 127.3
+     - 125.8
      - ff_hot
      - extracted
    * - start-up settling (ms)
      - at most 20
-     - 1.35
-     - 1.94
+     - 1.33
+     - 1.91
      - ss_cold
      - extracted
    * - model against transistors at VCTRL 1.5 V (dB)
      - at most 1
-     - 0.004
-     - 0.006
+     - 0.0006
+     - 0.0025
      - ss_hot
      - model
    * - model against transistors at VCTRL 3.3 V (dB)
      -
-     - 0.010
-     - 0.018
+     - 0.042
+     - 0.048
      - ss_cold
      - model
    * - transimpedance of the model (dBOhm)
      - at least 110
-     - 128.1
-     - 126.6
+     - 128.3
+     - 126.8
      - ff_hot
      - model
    * - oscillator swing at OUT, stretch (V peak-to-peak)
      - at least 0.1
-     - 3.11
-     - 2.80
+     - 3.09
+     - 2.78
      - ss_hot
      - model
 
-The drawn first stage is signed off on its own by ``signoff run
-signoff/moltia_front.toml``, with zero DRC errors, an LVS match and a loop
-crossover of 6.09 MHz at tt and 5.34 MHz at ss_hot with Cp 200 fF (at least
-4.3 MHz). The model row at 110 dBOhm is the project's own, and it guards
-the parameters that the model takes from the block runs.
+Every block is signed off on its own by ``signoff run signoff/BLOCK.toml``,
+with zero DRC errors, an LVS match and one row on the extracted block. The
+first-stage loop crosses over at 6.04 MHz at tt and 5.29 MHz at ss_hot with
+Cp 200 fF (at least 4.3 MHz), with 89 deg of phase margin. The model row at
+110 dBOhm is the project's own, and it guards the parameters that the model
+takes from the block runs. The model is compared with the transistors at
+the frequency, Cp and ends of the gain pin where its parameters were
+fitted.
 
 Verilog-A model
 ---------------
@@ -209,7 +213,7 @@ replica drives 1/gm4 at D, the follower has its gain, output resistance,
 coupling divider and the conductance of M7 as a function of VCTRL, and the
 drive stage has its gain, output conductance and capacitance into your
 load. X is bounded at the room that a block transient measures (about
-0.73 V above and 0.78 V below its DC level at tt), and the current of M8 is
+0.73 V above and 0.80 V below its DC level at tt), and the current of M8 is
 bounded so that OUT stays between the levels that the overdriven drive
 stage reaches. ``make model`` compiles it with OpenVAF into
 ``build/model/moltia.osdi``.
@@ -225,11 +229,10 @@ folder. The model does not include noise.
 Every curve on this page is made by ``make datasheet``, which runs the
 datasheet benches of ``benches/datasheet.toml`` into ``build/datasheet/``,
 draws each plot with gnuplot from the script of the same name in
-``doc/plots/``, and redraws the layout picture. It took 135 s of wall time
-on 8 cores. Unless a caption says otherwise, the first stage moltia_front
-is simulated from its extracted layout (capacitance only) and the other
-three blocks from their schematics, with resonator 1 (1.147 MHz, Q 2100,
-1.2 MOhm, 210 aF) on IN and 2 pF on OUT.
+``doc/plots/``, and redraws the layout pictures. It took 230 s of wall time
+on 8 cores. Every block is simulated from its extracted layout (capacitance
+only), with resonator 1 (1.147 MHz, Q 2100, 1.2 MOhm, 210 aF) on IN and
+2 pF on OUT unless a caption says otherwise.
 
 Transimpedance against frequency
 --------------------------------
@@ -237,11 +240,11 @@ Transimpedance against frequency
 .. figure:: zt_frequency.png
 
    \|Zt\| and its phase at Cp 20, 100 and 200 fF, VCTRL 1.5 V, corner tt,
-   extracted first stage with schematic rest. Made by ``make datasheet``
+   extracted blocks. Made by ``make datasheet``
    with ``signoff sim benches/datasheet.toml zt_frequency --corner tt
    --out build/datasheet/zt_frequency -j 2``.
 
-\|Zt\| stays within 0.5 dB of its 1 MHz value from about 15 kHz to 2.8 MHz
+\|Zt\| stays within 0.5 dB of its 1 MHz value from about 14 kHz to 2.6 MHz
 at Cp 100 fF. A larger Cp lowers the crossover of the first-stage loop,
 and with it the upper -3 dB frequency, while the transimpedance at 1 MHz
 moves by less than 0.1 dB. The low-frequency corner (about 7 kHz) is set by
@@ -256,14 +259,14 @@ the value at 1 MHz.
      - Zt at 1 MHz (dBOhm)
      - -3 dB frequency (MHz)
    * - 20
-     - 128.10
-     - 8.49
+     - 128.29
+     - 8.37
    * - 100
-     - 128.07
-     - 6.94
+     - 128.26
+     - 6.85
    * - 200
-     - 128.03
-     - 5.62
+     - 128.22
+     - 5.57
 
 Gain pin
 --------
@@ -271,13 +274,15 @@ Gain pin
 .. figure:: zt_vctrl.png
 
    \|Zt\| at 1 MHz against VCTRL in 25 mV steps, Cp 100 fF, at the five
-   corners, extracted first stage with schematic rest. Made by ``make
+   corners, extracted blocks. Made by ``make
    datasheet`` with ``signoff sim benches/datasheet.toml zt_vctrl --corner
    tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/datasheet/zt_vctrl -j 2``.
 
 VCTRL drives the gate of the triode NMOS M7, which closes the shunt-shunt
-feedback around the follower. Below its threshold M7 is off, the gain is
-highest and VCTRL has no effect. Above it, the gain falls by about 8 dB
+feedback around the follower. Below its threshold M7 is off and the gain
+is highest. There VCTRL moves Zt by less than 0.01 dB at four corners, and
+at ss_cold the curve rises by 0.06 dB to its highest point near 2.45 V before
+the knee. Above the threshold, the gain falls by about 8 dB
 over 0.6 V and then flattens toward 3.3 V. The knee moves with the corner,
 by about 0.3 V, so the pin is a coarse gain switch and not a calibrated
 gain setting. The knee is lowest at ff_hot, and for the highest gain at
@@ -286,7 +291,8 @@ use 3.3 V.
 
 The table gives where the pin acts at each corner: the gate voltage where
 \|Zt\| has fallen 0.5 dB from its highest value, and where it comes within
-0.5 dB of its lowest.
+0.5 dB of its lowest. The span is Zt at 1.5 V less Zt at 3.3 V, as the
+gain_span row takes it.
 
 .. list-table::
    :header-rows: 1
@@ -299,35 +305,35 @@ The table gives where the pin acts at each corner: the gate voltage where
      - -0.5 dB at (V)
      - within 0.5 dB of lowest at (V)
    * - tt
-     - 128.07
-     - 118.88
-     - 9.20
-     - 2.35
-     - 2.98
+     - 128.26
+     - 119.17
+     - 9.10
+     - 2.36
+     - 2.99
    * - ss_cold
-     - 129.28
-     - 120.01
-     - 9.31
+     - 129.44
+     - 120.27
+     - 9.17
      - 2.51
-     - 3.06
+     - 3.07
    * - ss_hot
-     - 129.10
-     - 120.19
-     - 8.91
+     - 129.27
+     - 120.48
+     - 8.79
      - 2.48
-     - 3.08
+     - 3.09
    * - ff_cold
-     - 126.83
-     - 117.52
-     - 9.32
+     - 127.06
+     - 117.82
+     - 9.23
      - 2.22
-     - 2.85
+     - 2.87
    * - ff_hot
-     - 126.57
-     - 117.51
-     - 9.06
+     - 126.79
+     - 117.84
+     - 8.95
      - 2.18
-     - 2.90
+     - 2.92
 
 Input noise
 -----------
@@ -335,17 +341,21 @@ Input noise
 .. figure:: noise.png
 
    Input-referred current noise at VCTRL 1.5 and 3.3 V, Cp 100 fF, corner
-   tt, extracted first stage with schematic rest. The resonator is replaced
+   tt, extracted blocks. The resonator is replaced
    by its 210 aF feedthrough, and the output noise from ``.noise`` is
    divided by \|Zt\| at each frequency. Made by ``make datasheet`` with
    ``signoff sim benches/datasheet.toml noise_frequency --corner tt --out
    build/datasheet/noise_frequency -j 2``.
 
-At the highest gain the noise is 204 fA/rtHz at 2 MHz, and it stays below
-300 fA/rtHz from about 0.45 to 16 MHz, with its lowest value (201 fA/rtHz)
-near 2.8 MHz. At VCTRL 3.3 V it is 855 fA/rtHz at 2 MHz, because the
-transimpedance falls by 9 dB while the noise of the follower and the drive
-stage does not. Read small signals at the highest gain, and lower the gain
+At the highest gain the noise is 200 fA/rtHz at 2 MHz, and it stays below
+300 fA/rtHz from about 0.40 to 16 MHz, with its lowest value (198 fA/rtHz)
+near 2.8 MHz. At VCTRL 3.3 V it is 841 fA/rtHz at 2 MHz. The transimpedance
+is 9.1 dB lower there and the input noise 12.5 dB higher, so the noise at
+OUT itself rises by about 3.4 dB. A ``.noise`` run of the noise bench at tt
+with per-device summaries, made once by hand, puts about 85 % of that
+output noise power in the follower's current source: the mirror reference
+MP0 of M6, and the bias sinks MN0 and MN4 that feed it. Once M7 conducts, it
+carries that noise from S2 into D. Read small signals at the highest gain, and lower the gain
 only where the resonator current would otherwise clip the channel.
 
 Oscillator start-up
@@ -355,7 +365,7 @@ Oscillator start-up
 
    v(OUT) of the Verilog-A model in closed loop with resonator 1, Cp
    100 fF, VCTRL 1.5 V, corner tt, model with its parameters taken from
-   block runs at tt (extracted first stage, schematic rest). The loop is
+   block runs of the extracted blocks at tt. The loop is
    started by holding the resonator plate 5 mV above the OUT level at
    t = 0. Made by ``make datasheet`` with ``signoff sim
    benches/datasheet.toml oscillator --corner tt --out
@@ -363,8 +373,8 @@ Oscillator start-up
 
 The loop starts from a kick of about 4 nA of motional current and grows
 with a time constant of 2 Lm / (Zt - Rm), about 0.5 ms at tt. The
-oscillation reaches 90 % of its final amplitude after 3.0 ms at tt, and
-after 2.1 to 4.6 ms over the five corners, at 1.1464 to 1.1468 MHz. moltia
+oscillation reaches 90 % of its final amplitude after 2.9 ms at tt, and
+after 2.0 to 4.3 ms over the five corners, at 1.1464 to 1.1468 MHz. moltia
 has no amplitude control, so the swing is set by the output limits of the
 drive stage: OUT swings between about 0.1 V and 3.2 V at tt, a clipped wave
 of 3.1 V peak-to-peak. The resonator filters the harmonics, but the drive
@@ -382,39 +392,85 @@ corner, from ``signoff run signoff/moltia.toml``.
      - frequency (MHz)
      - start-up to 90 % (ms)
    * - tt
-     - 3.11
-     - 1.1466
-     - 3.03
-   * - ss_cold
-     - 2.84
-     - 1.1464
-     - 2.11
-   * - ss_hot
-     - 2.80
+     - 3.09
      - 1.1468
-     - 2.23
+     - 2.90
+   * - ss_cold
+     - 2.82
+     - 1.1467
+     - 2.03
+   * - ss_hot
+     - 2.78
+     - 1.1468
+     - 2.15
    * - ff_cold
-     - 3.41
-     - 1.1466
-     - 4.06
-   * - ff_hot
-     - 3.30
+     - 3.38
      - 1.1464
-     - 4.55
+     - 3.85
+   * - ff_hot
+     - 3.29
+     - 1.1464
+     - 4.27
 
-Layout of the first stage
--------------------------
+Layout
+------
+
+Every block is drawn by a Magic Tcl script in ``layout/`` and signed off
+on its own with the kit's DRC deck and LVS. Every figure marked extracted
+on this page simulates the extracted netlists. The pictures are made by
+``make layout-png`` from the GDS of ``make layout`` and redrawn by ``make
+datasheet``. They show each block as drawn, not extracted, with its ports,
+its device groups and a 10 um bar.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 18 18
+
+   * - block
+     - size (um)
+     - area (um2)
+     - extracted wiring (fF)
+   * - moltia_bias
+     - 42.5 x 42.9
+     - 1,838
+     - 170
+   * - moltia_front
+     - 125.3 x 111.5
+     - 13,993
+     - 420
+   * - moltia_follower
+     - 114.5 x 59.0
+     - 6,754
+     - 418
+   * - moltia_drive
+     - 88.4 x 46.7
+     - 4,122
+     - 204
 
 .. figure:: moltia_front_layout.png
 
-   moltia_front as drawn by ``layout/moltia_front.tcl`` in Magic, 17,315
-   um2. Made by ``make layout-png`` from the GDS of ``make layout``, and
-   redrawn by ``make datasheet``.
+   moltia_front as drawn by ``layout/moltia_front.tcl``.
 
 C1 sits at the centre of a 3 by 9 array of unit cap_cmim cells, with the
-26 units of C2 around it and a ring of 28 dummy units, so C2/C1 holds
-against gradients of the MIM layer. M1 and M1r, and their cascodes, are
-interdigitated with dummies at the ends, and the pseudo-resistor pair sits
-beside its replica. ``signoff run signoff/moltia_front.toml`` checks the
-block with the kit's DRC deck and LVS, and every figure of the channel
-marked extracted on this page simulates its extracted netlist.
+26 units of C2 around it, so C2/C1 holds against gradients of the MIM
+layer. M1 and M1r, and their cascodes, are interdigitated with dummies at
+the ends, the sink diode MND sits half a pitch from the middle of its row,
+and p+ rings
+surround M1's well and the pseudo-resistor group. IN and FB end side by
+side on the top edge. Join them there with the shortest strap you can, as
+the channel netlist does.
+
+.. figure:: moltia_bias_layout.png
+
+   moltia_bias as drawn by ``layout/moltia_bias.tcl``. Its outputs end on
+   the right-hand edge.
+
+.. figure:: moltia_follower_layout.png
+
+   moltia_follower as drawn by ``layout/moltia_follower.tcl``. M5 sits in
+   its own well with its body on S2.
+
+.. figure:: moltia_drive_layout.png
+
+   moltia_drive as drawn by ``layout/moltia_drive.tcl``. OUT and VDD end on
+   the right-hand edge.

@@ -297,3 +297,29 @@ where it was, so a misspelled terminal read silently as the coordinates of
 the previous one. The ``term`` wrapper now parks the box first and stops the
 script when it has not moved. All four blocks drew the same GDS after the
 change.
+
+Resistors split into series strips
+----------------------------------
+
+The first drawings split RC of the follower into two halves and RB and RL of
+the drive stage into four and two strips, joined in series by metal. LVS
+merged them, but each node between two strips touched nothing but resistor
+terminals. At the start of an operating point, with every transistor off,
+those nodes formed an island that ngspice could not solve: it warned of a
+singular matrix and recovered by gmin stepping. The model extraction refuses
+any run with that warning, so the model bench gave no value at ff_cold and
+ff_hot. RC, RB and RL are now each one straight strip of the schematic's
+length, which the generator's snake geometry could not replace, because
+Magic extracts a snake rppd with a wrong length and width.
+
+Planted faults on drawn blocks
+------------------------------
+
+Once a block is drawn, the channel simulates its extracted layout, so a slip
+entered in its schematic alone moves no channel row. The two circuit faults
+now enter the same slip in the schematic and in the layout script. The first
+layout form of the CC fault left the gate of M5 off G2, because the G2 tab
+was drawn only at the height of the M5 gate row, which the smaller sheet no
+longer reached. The tab now runs down to the sheet whatever its size, which
+leaves the drawn follower unchanged, and the faulty block matches its
+schematic apart from the generator's 2 um minimum unit.

@@ -66,6 +66,19 @@ proc unit {cache name kind params x y} {
     return [bbox $name]
 }
 
+# move a placed cell's lower left corner to x y
+proc moveto {name x y} {
+    select cell $name
+    move to [snap $x] [snap $y]
+    select clear
+    return [bbox $name]
+}
+
+# 0.4 um Metal4 riser between two heights
+proc riser {x y1 y2} {
+    rect metal4 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
+}
+
 proc bbox {name} {
     select cell $name
     set b [box values]

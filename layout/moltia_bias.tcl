@@ -16,20 +16,9 @@ proc drop {x y} {
     dot via3 $x $y
 }
 
-# draw 0.4 um risers and tracks
-proc riser {x y1 y2} {
-    rect metal4 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
-}
-
+# 0.4 um Metal3 track
 proc track {y x1 x2} {
     rect metal3 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}]
-}
-
-# move a placed cell's corner to x y
-proc moveto {name x y} {
-    select cell $name
-    move to [snap $x] [snap $y]
-    select clear
 }
 
 # place a row left to right, each name with its own parameters, and return the next free x

@@ -63,14 +63,6 @@ set m0cparams {w 2 l 0.5 nf 1 m 1 guard 0 viagate 0}
 set m9dummy {w 4 l 0.5 nf 1 m 1 guard 0 viagate 0}
 set smallparams {w 1 l 1 nf 1 m 1 guard 0}
 
-# move a placed cell so its lower left corner is at x y
-proc moveto {name x y} {
-    select cell $name
-    move to [snap $x] [snap $y]
-    select clear
-    return [bbox $name]
-}
-
 # move a placed cell so its vertical centre is at y and its left edge at x, or its right edge for side right
 proc align {name x y {side left}} {
     lassign [bbox $name] x1 y1 x2 y2
@@ -232,11 +224,6 @@ rect metal3 [expr {$gx - 0.2}] [expr {$m0gate - 0.2}] [expr {$refx + 0.2}] [expr
 
 # Verticals
 puts "moltia_drive: D0, REF and D8"
-
-# Metal4 from y1 to y2
-proc riser {x y1 y2} {
-    rect metal4 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
-}
 
 # one Via3 or Via4 cut with 0.1 um of metal around it
 proc cut {kind x y} {

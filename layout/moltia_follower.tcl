@@ -39,7 +39,7 @@ proc ringtap {bus left right} {
 }
 
 # join two horizontal Metal3 buses with a Metal4 riser
-proc riser {x lower upper} {
+proc busriser {x lower upper} {
     rect metal4 [expr {$x - 0.3}] [lindex $lower 0] [expr {$x + 0.3}] [lindex $upper 1]
     foreach bus [list $lower $upper] {
         via via3 [expr {$x - 0.25}] [expr {[lindex $bus 0] + 0.05}] [expr {$x + 0.25}] [expr {[lindex $bus 1] - 0.05}] 0.05 0.05
@@ -503,10 +503,10 @@ dot via4 $tabx $g2y
 
 # join S2 to the mirror's S2 bus, and the drains to the VSS rail
 foreach f {0.2 0.5 0.8} {
-    riser [expr {$m5x + $f * $m5w}] $m5s2 $busof(S2)
+    busriser [expr {$m5x + $f * $m5w}] $m5s2 $busof(S2)
 }
 foreach f {0.3 0.7} {
-    riser [expr {$m5x + $f * $m5w}] $vssrail $m5vss
+    busriser [expr {$m5x + $f * $m5w}] $vssrail $m5vss
 }
 
 # M7 and the replica well
@@ -581,7 +581,7 @@ rect metal1 [expr {$sx - 0.15}] [expr {$sy - 0.3}] $drr [expr {$sy + 0.3}]
 # bring DR down from the mirror onto this bus
 set x [expr {$drx + [dict get $m5rsize width] / 2.0}]
 rect metal3 $last(DR) [lindex $busof(DR) 0] [expr {$x + 0.3}] [lindex $busof(DR) 1]
-riser $x $drbus $busof(DR)
+busriser $x $drbus $busof(DR)
 
 # join the M5R drains and gates on G2R, and take it down to the bottom line
 set gx2 [expr {$drx + [dict get $m5rsize width] + 0.5}]

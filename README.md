@@ -23,67 +23,132 @@ resonator ---[0 V]---------+-- IN --> moltia_front --D--> moltia_follower --S2--
 
 ## Results
 
-Every figure below comes from `signoff run signoff/moltia.toml` over the
-corners tt, ss_cold (3.0 V, -20 C), ss_hot (3.0 V, 85 C), ff_cold (3.6 V,
--20 C) and ff_hot (3.6 V, 85 C). The first stage moltia_front is simulated
-from its extracted layout (capacitance only), and the bias, follower and
-drive blocks from their schematics, so the view of every channel row is
-"extracted first stage, schematic rest". The drive row simulates the drive
-stage alone, from its schematic. Worst is the worst corner, and typical is
-tt. The highest gain setting is VCTRL = 1.5 V.
+Every figure below comes from `signoff run signoff/moltia.toml` in the CI
+run recorded under Build and test, over the corners tt, ss_cold (3.0 V,
+-20 C), ss_hot (3.0 V, 85 C), ff_cold (3.6 V, -20 C) and ff_hot (3.6 V,
+85 C). All four blocks are simulated from their extracted layouts
+(capacitance only), so the view of every transistor row is "extracted", and
+signoff's table labels every row met with no schematic view. The drive row
+simulates the drive stage alone, fed from a 450 Ohm source with its bias
+from bench sources. Worst is the worst corner, and typical is tt. The
+highest gain setting is VCTRL = 1.5 V.
 
 | row | limit | typical | worst | worst at | view |
 |---|---|---|---|---|---|
-| transimpedance at 1 MHz, Cp 100 fF (dBOhm) | at least 110 | 128.1 | 126.6 | ff_hot | extracted first stage |
-| transimpedance, 12 mismatch samples at tt (dBOhm) | at least 110 | | 127.4 | sample 7 | extracted first stage |
-| transimpedance, stretch (dBOhm) | at least 118 at tt | 128.1 | | | extracted first stage |
-| -3 dB bandwidth (MHz) | at least 5 | 6.94 | 6.10 | ss_hot | extracted first stage |
-| Zt change, Cp 20 to 200 fF (dB) | at most 1 | 0.075 | 0.098 | ss_hot | extracted first stage |
-| input noise at 2 MHz (fA/rtHz) | at most 350 | 204 | 218 | ff_hot | extracted first stage |
-| gain span over VCTRL (dB) | at least 6 | 9.20 | 8.91 | ss_hot | extracted first stage |
-| drive stage gain (dB) | at least 18 | 23.1 | 21.0 | ff_hot | schematic |
-| phase margin, Cp 20 and 200 fF (deg) | at least 55 | 87.4 | 87.2 | ff_cold, Cp 20 fF | extracted first stage |
-| power (mW) | at most 2.5 at tt | 2.09 | | | extracted first stage |
-| readout, 1.147 MHz, Q 2100 (dBOhm) | at least 110 at tt | 128.1 | | | extracted first stage |
-| readout, 3.789 MHz, Q 210 (dBOhm) | at least 110 | 127.1 | 125.6 | ff_hot | extracted first stage |
-| start-up settling (ms) | at most 20 | 1.35 | 1.94 | ss_cold | extracted first stage |
-| model against transistors at VCTRL 1.5 V (dB) | at most 1 | 0.004 | 0.006 | ss_hot | model |
-| model transimpedance (dBOhm) | at least 110, own row | 128.1 | 126.6 | ff_hot | model |
-| model oscillator swing at OUT, stretch (V) | at least 0.1 | 3.11 | 2.80 | ss_hot | model |
+| transimpedance at 1 MHz, Cp 100 fF (dBOhm) | at least 110 | 128.3 | 126.8 | ff_hot | extracted |
+| transimpedance, 12 mismatch samples at tt (dBOhm) | at least 110 | | 127.4 | sample 9 | extracted |
+| transimpedance, stretch (dBOhm) | at least 118 at tt | 128.3 | | | extracted |
+| -3 dB bandwidth (MHz) | at least 5 | 6.85 | 6.03 | ss_hot | extracted |
+| Zt change, Cp 20 to 200 fF (dB) | at most 1 | 0.077 | 0.100 | ss_hot | extracted |
+| input noise at 2 MHz (fA/rtHz) | at most 350 | 200 | 214 | ff_hot | extracted |
+| gain span over VCTRL (dB) | at least 6 | 9.10 | 8.79 | ss_hot | extracted |
+| drive stage gain (dB) | at least 18 | 23.1 | 21.0 | ff_hot | extracted |
+| phase margin, Cp 20 and 200 fF (deg) | at least 55 | 87.6 | 87.5 | ff_cold, Cp 20 fF | extracted |
+| power (mW) | at most 2.5 at tt | 2.09 | | | extracted |
+| readout, 1.147 MHz, Q 2100 (dBOhm) | at least 110 at tt | 128.2 | | | extracted |
+| readout, 3.789 MHz, Q 210 (dBOhm) | at least 110 | 127.3 | 125.8 | ff_hot | extracted |
+| start-up settling (ms) | at most 20 | 1.33 | 1.91 | ss_cold | extracted |
+| model against transistors at VCTRL 1.5 V (dB) | at most 1 | 0.0006 | 0.0025 | ss_hot | model |
+| model transimpedance (dBOhm) | at least 110, own row | 128.3 | 126.8 | ff_hot | model |
+| model oscillator swing at OUT, stretch (V) | at least 0.1 | 3.09 | 2.78 | ss_hot | model |
 
 The same run prints figures that no row judges. At tt the first-stage
-crossover is 11.1 MHz with Cp 20 fF and 6.1 MHz with Cp 200 fF
+crossover is 10.9 MHz with Cp 20 fF and 6.0 MHz with Cp 200 fF
 (`pm.fu_mhz`), and the follower loop stays below unity gain with a peak of
--2.8 dB (`pm.follower_peak_db`). The low-frequency -3 dB point is 6.9 kHz
+-2.6 dB (`pm.follower_peak_db`). The low-frequency -3 dB point is 6.8 kHz
 (`zt.lf_khz`). At the lowest gain (VCTRL = 3.3 V) the input noise rises to
-855 fA/rtHz (`noise.in_low_fa`), because the transimpedance falls by 9 dB
-while the noise of the follower and the drive stage stays.
+841 fA/rtHz (`noise.in_low_fa`). There the transimpedance is 9.1 dB lower
+and the input noise 12.5 dB higher, so the noise at OUT itself rises by
+about 3.4 dB. A `.noise` run of the noise bench at tt with per-device
+summaries (run once by hand, not kept as a bench) puts about 85 % of the
+output noise power at VCTRL = 3.3 V in the follower's current source: the
+mirror reference MP0 of M6 and the bias sinks MN0 and MN4 that feed it. M7
+carries that noise from S2 into D once it conducts.
 
-### The drawn first stage
+### The drawn blocks
 
-`layout/moltia_front.tcl` draws moltia_front in Magic with the kit's device
-generators, and `signoff run signoff/moltia_front.toml` signs it off on its
-own: zero errors in the kit's KLayout DRC deck, an LVS match against the
-schematic, and one row of the project's own on the extracted block. C1 sits
-at the centre of a 3 by 9 array of unit cap_cmim cells, with the 26 C2
-units around it and a ring of 28 dummy units, both plates on VSS. M1 and
-M1r, and the cascodes M2 and M2r, are interdigitated with dummies at the
-ends, and the pseudo-resistor pair sits beside its replica. The block is
-17,315 um2, and its extracted wiring adds 413 fF in all.
+Every block is drawn by a short Magic Tcl script in `layout/`, which places
+the kit's device generators and wires them through the shared wrappers of
+`layout/draw.tcl`. Each block is signed off on its own by `signoff run
+signoff/BLOCK.toml`: zero errors in the kit's KLayout DRC deck, an LVS match
+against its schematic, and one row of the project's own on the extracted
+block, at tt, ss_hot and ff_cold. Its bench loads the block with its real
+neighbours, which come into the deck as their schematic subcircuits. Every
+port ends on the block's edge, labelled on metal in the top cell, so the
+blocks can be joined by abutment or short straps. The wire loads of
+`spice/moltia.spice` stand only for those straps.
+
+| block | size (um) | area (um2) | wiring (fF) | row | limit | tt | worst |
+|---|---|---|---|---|---|---|---|
+| moltia_bias | 42.5 x 42.9 | 1,838 | 170 | current from IBN_F into the first stage (uA) | 7.1 to 21 | 10.11 | 10.06 (ss_hot) |
+| moltia_front | 125.3 x 111.5 | 13,993 | 420 | first-stage crossover at Cp 200 fF (MHz) | at least 4.3 | 6.04 | 5.29 (ss_hot) |
+| moltia_follower | 114.5 x 59.0 | 6,754 | 418 | gain from D to S2 at 1 MHz, M7 off | at least 0.6 | 0.803 | 0.800 (ff_cold) |
+| moltia_drive | 88.4 x 46.7 | 4,122 | 204 | gain from S2 to OUT at 1 MHz in the channel (dB) | at least 18 | 23.0 | 22.8 (ss_hot) |
+
+The limits follow from the channel. Below 7.1 uA from IBN_F the first-stage
+crossover at ss_hot falls under 4.3 MHz, and above 21 uA the power at tt
+passes 2.5 mW. A first-stage crossover of 4.3 MHz at Cp 200 fF is about
+5.6 MHz at Cp 100 fF, which the 5 MHz channel bandwidth needs. The oscillator
+loop with resonator 1 needs 124.6 dBOhm at every corner, which leaves the
+follower at least -4.5 dB (0.6). The drive row takes the specification's
+18 dB.
+
+![moltia_bias layout](doc/moltia_bias_layout.png)
+
+moltia_bias places its NMOS mirror units common-centroid about the reference
+MN0 (E MN4 MN2 MN0 MN1 MN3 E, E a dummy) with the cascodes in the row above
+in the same order. Each 8 um PMOS mirror device is split in two halves,
+placed E 4a 3a 2a 0a 0b 2b 3b 4b E, so that every output is centred on MP0.
+The NMOS groups sit in a p+ ring on VSS and the PMOS groups in one n-well
+with its n+ ring on VDD. All outputs end on the right-hand edge.
 
 ![moltia_front layout](doc/moltia_front_layout.png)
 
-The row `front_crossover` asks for a first-stage loop crossover of at least
-4.3 MHz at Cp 200 fF and the highest gain, with the stage biased by
-moltia_bias and loaded by moltia_follower and moltia_drive. The 5 MHz
-channel bandwidth at Cp 100 fF needs about 5.6 MHz of crossover there,
-which is 4.3 MHz at Cp 200 fF.
+moltia_front places C1 at the centre of a 3 by 9 array of unit cap_cmim
+cells with the 26 units of C2 around it. M1 and M1r, and the cascodes M2
+and M2r in two common-centroid rows, are interdigitated with dummies at the
+ends. The sink diode MND sits in the fourth of eight places of its row
+(E MN1 MN1 MND MN1 MN1 MN1 E), as the cascode diode MNC does in the row
+above. With five MN1 units and one MND a row cannot be symmetric, so the
+centroid of the MN1 units lies 0.6 of a pitch (2.0 um) from MND. p+ rings on
+VSS surround M1's well and the pseudo-resistor group with M4. IN and FB end
+side by side on the top edge, with D, IPR, IBP, VDD and VSS, and IBN leaves
+on the left edge.
 
-| corner | crossover, extracted (MHz) | phase margin (deg) |
-|---|---|---|
-| tt | 6.09 | 88.6 |
-| ss_hot | 5.34 | 88.7 |
-| ff_cold | 6.83 | 88.5 |
+The array has no ring of dummy capacitors. The kit's model draws the
+mismatch of a cap_cmim as 1 % over the square root of its area in um2,
+which is 0.12 % for an 8.11 um unit. That puts one sigma of the gain factor
+1 + C2/C1 at 0.12 %, or 0.011 dB, against 16.8 dB of margin on the
+transimpedance row at its worst corner. A dummy ring guards only against
+the edge effects of the MIM etch, which the kit does not model. Even 1 % on
+each of the 20 edge units of C2 would move the gain by under 0.07 dB. The
+28 dummies are gone, so the VSS sheet under the array shrinks from 137 by
+65 um to 113 by 41 um, and with the trunks drawn closer the block is
+13,993 um2 in place of 17,315 um2.
+
+![moltia_follower layout](doc/moltia_follower_layout.png)
+
+moltia_follower places M6 and its cascode M6C as 30 matched columns in two
+rows, with the reference MP0 and the replica MPR among them (common
+centroid, dummies at the ends), in one n-well on VDD. M5 is one 27-finger
+device in its own n-well, with its body ring on S2. The replicas M5R and M4R
+sit beside M5, the pseudo-resistor pair MRA and MRB beside MRR, and CC and
+CG next to G2. CC is drawn as four 15.75 um units in parallel, because the
+kit's generator stops at 30 um, and RC as one 85 um strip along the top
+edge. The extracted wiring puts 173 fF on S2 and 82 fF on G2, against the
+20 fF and 10 fF that the schematic estimated before the block was drawn.
+
+![moltia_drive layout](doc/moltia_drive_layout.png)
+
+moltia_drive places M8 in two halves with its mirror unit M0 between them,
+and the cascode M9 and M0C in the row above in the same order, in a p+ ring
+on VSS. C3 is four 19.5 um units in parallel next to G8. RB and RL are
+single strips of their full length along the top edge, each with a dummy
+strip beside it, and RL lies under RB so that the two track.
+
+Each picture is made by `make layout-png` from the GDS of `make layout`,
+with the port names, the device groups and a 10 um bar, and shows the block
+as drawn, not extracted.
 
 ### The model
 
@@ -94,20 +159,26 @@ output resistance and the conductance of M7 against VCTRL, the drive stage
 into the 2 pF electrode, the pseudo-resistor corners, and the limits of X
 and OUT. It has no fixed parameter set. The `model` bench
 (`model/agreement.tcl`) takes every parameter from AC runs and two short
-transients of the blocks at its corner (`model/extract.tcl`), and compares
+transients of the extracted blocks at its corner (`model/extract.tcl`), and compares
 the model with the transistor channel at 1 MHz at both ends of the gain
-pin. The model stays within 0.006 dB of the transistors at VCTRL = 1.5 V
-and within 0.018 dB at 3.3 V, at every corner. The `oscillator` bench
+pin. The model stays within 0.0026 dB of the transistors at VCTRL = 1.5 V
+and within 0.049 dB at 3.3 V, at every corner. Both are compared at the
+frequency, Cp and gain-pin ends where the parameters were fitted. The `oscillator` bench
 (`model/oscillator.tcl`) extracts the model in the same way, closes the
 loop with resonator 1 and measures its swing, frequency and start-up from
-`model/envelope.tcl`. The loop oscillates at every corner, near 1.1466 MHz,
-and settles within 2.1 to 4.6 ms with OUT clipped by the drive stage.
+`model/envelope.tcl`. The loop oscillates at every corner, at 1.1464 to
+1.1468 MHz, and settles within 2.0 to 4.3 ms with OUT clipped by the drive
+stage.
 
 `doc/datasheet.rst` is the user guide, with the pins, the gain law, the
 results and the main curves.
 
 The corner crossings, the operating-point margins of every transistor and
 the 30-sample mismatch runs of span, drive and cp are in `doc/corners.rst`.
+They were made before the bias, follower and drive blocks were drawn, with
+those three simulated from their schematics, and have not been run again
+since.
+
 
 ## Pins
 
@@ -126,30 +197,30 @@ the 30-sample mismatch runs of span, drive and cp are in `doc/corners.rst`.
 |---|---|
 | xschem/ | the leaf cells moltia_bias, moltia_front, moltia_follower and moltia_drive, with symbols |
 | spice/moltia.spice | the channel, and moltia_loops, the channel with its two loop junctions brought out |
-| layout/ | moltia_front.tcl, the Magic script that draws the first stage, and plot.py for its picture |
+| layout/ | one Magic script per block (moltia_bias.tcl, moltia_front.tcl, moltia_follower.tcl, moltia_drive.tcl), the drawing wrappers they share in draw.tcl, and plot.py for the layout pictures |
 | model/ | moltia.va, the Verilog-A model, and the Tcl of its parameter extraction, the model and oscillator benches and the envelope measurement |
 | benches/ | one ngspice deck per bench, the resonator and supply fixture, and the configurations crossings.toml, mismatch.toml and datasheet.toml that run outside CI |
 | scripts/ | Tcl measurements on waveforms (Fourier fit of the readout, start-up settling) and the crossing and operating-point reports |
 | tests/ | tcltest cases, their inputs in tests/cases/ and planted faults in tests/faults/ |
-| signoff/ | the locked limits, the configurations moltia.toml (the channel) and moltia_front.toml (the drawn first stage), and the pending list |
-| doc/ | the datasheet with its plots and their gnuplot scripts in doc/plots/, the plan review table, the design failure notes, the corner, crossing and operating-point pages, and the layout picture |
+| signoff/ | the locked limits, the configuration moltia.toml of the channel, one configuration per drawn block (moltia_bias.toml, moltia_front.toml, moltia_follower.toml, moltia_drive.toml), and the pending list |
+| doc/ | the datasheet with its plots and their gnuplot scripts in doc/plots/, the plan review table, the design failure notes, the corner, crossing and operating-point pages, and the layout pictures |
 
 ## Build and test
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice, OpenVAF,
 Magic, Netgen, KLayout, Tcl with tcltest 2.5, and `signoff`, the project's
 sign-off command. `make datasheet` also needs gnuplot, which it installs
-from the `gnuplot-nox` package when it is missing. `signoff` is a tool this project needs and does not ship. Its last
-line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+from the `gnuplot-nox` package when it is missing. `signoff` is a tool this
+project needs and does not ship. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every failure is on the pending list.
 
-`make` writes the netlists from the schematics, draws the first stage and
+`make` writes the netlists from the schematics, draws every block and
 runs the zt and readout_q210 benches at the typical corner, printing their
 figures. `make model` compiles the Verilog-A model into
 `build/model/moltia.osdi`. `make sim BENCH=pm CORNER=ss_hot` runs one bench
 at one corner.
-`make layout` writes `build/layout/moltia_front.gds`, and `make layout-png`
-redraws `doc/moltia_front_layout.png` from it with KLayout.
+`make layout` writes `build/layout/BLOCK.gds` for every script in `layout/`,
+and `make layout-png` redraws `doc/BLOCK_layout.png` from them with KLayout.
 
 The test command is:
 
@@ -158,12 +229,15 @@ make check
 ```
 
 It runs the tcltest cases of the scripts, prints `signoff/pending`, and runs
-`signoff run` whole on `signoff/moltia.toml` and then on
-`signoff/moltia_front.toml`, failing if either ends in FAIL or ERROR. CI
-calls it from `.ci/run`, which also installs what is missing. On 8 cores the
-whole CI run took 163 s of wall time in a fresh clone, with CI=true and an
-empty HOME, and both `moltia.toml` and `moltia_front.toml` ended in
-SIGNOFF PASS.
+`signoff run` whole on `signoff/moltia.toml` and then on the configuration
+of every drawn block, failing if any ends in FAIL or ERROR. CI calls it from
+`.ci/run`. That script installs Tcl and make from Debian's packages when
+they are missing and checks for tcltest 2.5. It stops with a message naming
+the tool when xschem, ngspice, OpenVAF, Magic, Netgen, KLayout or `signoff`
+is missing, or when the kit is not under `$PDK_ROOT`, because these come
+with the machine and not from a package. On 8 cores the whole CI run took
+400 s of wall time in a fresh clone beside the shared folder, with CI=true
+and an empty HOME, and all five configurations ended in SIGNOFF PASS.
 
 These targets run outside CI, and their results are recorded in
 `doc/corners.rst`:
@@ -183,12 +257,14 @@ prints it. It is empty, because every row, cell and fault of the
 specification is built and met.
 
 Four faults are planted, each a patch in `tests/faults/` that signoff
-applies to a copy. The drive load RL entered 4 um wide in place of 2 um
-costs the drive stage 6 dB, and the `drive_gain` row of `moltia.toml`
-catches it. The follower coupling capacitor CC entered 3.15 um square in
-place of 31.5 um moves the model's parameter `cc` from 1.5 pF to 15 fF and
-its transimpedance to about 101.5 dBOhm, and the `model_gain` row on
-`model.zt_db` catches it. In `moltia_front.toml`, C2 entered as one unit in
+applies to a copy. Because the channel simulates the drawn blocks, the two
+circuit faults enter their slip in the schematic and in the layout script
+alike. The drive load RL entered 4 um wide in place of 2 um costs the drive
+stage 6 dB, and the `drive_gain` row of `moltia.toml` catches it (15.1 dB at
+ff_hot). The follower coupling capacitor CC entered 3.15 um square in place
+of 31.5 um, with its drawn units shrunk to match, leaves the model's
+transimpedance at 105.7 to 108.5 dBOhm over the corners, and the
+`model_gain` row on `model.zt_db` catches it. In `moltia_front.toml`, C2 entered as one unit in
 place of 26 and a TopMetal1 strip that leaves one C2 unit floating are both
 caught by LVS.
 
