@@ -14,7 +14,7 @@ print sprintf("noise: %d rows from %s", STATS_records, data)
 
 set terminal pngcairo size 640,400 font "sans,10"
 set output "doc/noise.png"
-set title "Input-referred current noise, tt, Cp 100 fF, extracted first stage"
+set title "Input-referred current noise, tt, Cp 100 fF, extracted blocks"
 set logscale xy
 set format x "10^{%L}"
 set xrange [1e4:2e7]

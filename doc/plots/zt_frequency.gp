@@ -14,7 +14,7 @@ print sprintf("zt_frequency: %d rows from %s", STATS_records, data)
 
 set terminal pngcairo size 640,400 font "sans,10"
 set output "doc/zt_frequency.png"
-set title "Transimpedance, tt, VCTRL 1.5 V, extracted first stage"
+set title "Transimpedance, tt, VCTRL 1.5 V, extracted blocks"
 set logscale x
 set format x "10^{%L}"
 set xrange [1e3:2e8]

@@ -18,7 +18,7 @@ do for [corner in corners] {
 
 set terminal pngcairo size 640,400 font "sans,10"
 set output "doc/zt_vctrl.png"
-set title "Transimpedance at 1 MHz, Cp 100 fF, extracted first stage"
+set title "Transimpedance at 1 MHz, Cp 100 fF, extracted blocks"
 set xrange [1.5:3.3]
 set xtics 0.3
 set xlabel "VCTRL (V)"
