@@ -31,9 +31,9 @@ They run outside CI, and each has a make target that you can rerun.
 
 Every figure on this page comes from the runs of these targets on the
 tree that holds this page. The crossings and mismatch runs simulate the
-extracted layout of moltia_front and the schematics of the other three
-blocks. The operating-point runs use the schematics of all four blocks
-(``signoff sim --schematic``), because only they keep the device names.
+extracted layouts of all four blocks. The operating-point runs use the
+schematics of all four blocks (``signoff sim --schematic``), because only
+they keep the device names. LVS matches each drawn block to them.
 
 Crossings
 ---------
@@ -174,29 +174,30 @@ each over 30 fixed-seed samples at tt. Every sample meets its limit.
      - sigma
      - worst sample
    * - ``span.span_db`` (dB)
-     - 9.20
-     - 8.07 to 10.23
-     - 0.52
-     - 8.07, sample 10
+     - 9.10
+     - 8.26 to 9.79
+     - 0.35
+     - 8.26, sample 29
    * - ``drive.gain_db`` (dB)
-     - 23.08
-     - 22.71 to 23.54
-     - 0.23
-     - 22.71, sample 13
+     - 23.06
+     - 22.38 to 23.88
+     - 0.34
+     - 22.38, sample 12
    * - ``cp.zt_spread_db`` (dB)
-     - 0.075
-     - 0.072 to 0.081
-     - 0.0022
-     - 0.081, sample 6
+     - 0.077
+     - 0.073 to 0.082
+     - 0.0020
+     - 0.082, sample 20
    * - ``span.s2_offset_mv`` (mV)
-     - -0.07
-     - -0.71 to 0.61
-     - 0.33
+     - -0.05
+     - -0.96 to 1.04
+     - 0.41
      - no row judges it
 
 The S2 to D offset at the lowest gain (VCTRL = 3.3 V) is the figure to
 watch, because M7 is fully on there and carries any offset into D as DC
 current. The model bench prints r7_ohm = 143 for M7 at VCTRL = 3.3 V at
-tt (``signoff sim signoff/moltia.toml model --corner tt``), so 0.71 mV
-across it drives about 5 uA into D against the 50 uA in M4 (a hand
-estimate from those two figures, not a simulation of the offset). The run took 157 s of wall time with ``-j 2``.
+tt (``signoff sim signoff/moltia.toml model --corner tt``), so 1.04 mV
+across it drives about 7 uA into D against the 50 uA in M4 (a hand
+estimate from those two figures, not a simulation of the offset). The run
+took 284 s of wall time with ``-j 2``.

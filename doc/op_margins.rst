@@ -230,4 +230,4 @@ Devices that need not be saturated
    * - ``xdrive.xmpb``
      - M8 gate pseudo-resistor, Vds near 0
 
-The runs took 16 s of wall time, one after another with ``-j 2`` each. The schematics were those of commit 144b101 with no uncommitted changes to xschem/, spice/, benches/ or signoff/.
+The runs took 11 s of wall time, one after another with ``-j 2`` each. The schematics were those of commit e02592a with no uncommitted changes to xschem/, spice/, benches/ or signoff/.

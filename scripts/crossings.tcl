@@ -37,7 +37,7 @@ proc crossings::readLog {logPath rcPath bench corner} {
     }
     set lines [split [string trim [runs::slurp crossings $logPath]] \n]
 
-    set result [dict create rc $rc failure "" figures {} rows {} schematic ""]
+    set result [dict create rc $rc failure "" figures {} rows {} schematic {} stated 0]
     set prefix "$bench $corner"
     foreach line $lines {
         if {[string first "$prefix: " $line] == 0 || [string first "$prefix " $line] == 0} {
@@ -57,12 +57,15 @@ proc crossings::readLog {logPath rcPath bench corner} {
         } elseif {[regexp {^row (\S+), (.*)$} $line -> row verdict]} {
             dict lappend result rows $row $verdict
         } elseif {[regexp {^Not a sign-off\. Schematic of ([^;]+);} $line -> cells]} {
-            dict set result schematic $cells
+            dict set result schematic [lmap cell [split $cells ,] {string trim $cell}]
+            dict set result stated 1
+        } elseif {[regexp {^Not a sign-off\. Configured netlists;} $line]} {
+            dict set result stated 1
         }
     }
 
     # a bench that ran must have printed figures and verdicts
-    set missed [llength [lsearch -all -not [dict values [dict get $result rows]] "met *"]]
+    set missed [llength [lsearch -all -not -regexp [dict values [dict get $result rows]] {^met\M}]]
     if {[llength [dict get $result figures]] == 0} {
         if {[dict get $result failure] eq ""} {
             if {$rc == 0} {
@@ -72,7 +75,7 @@ proc crossings::readLog {logPath rcPath bench corner} {
         }
     } elseif {[llength [dict get $result rows]] == 0} {
         error "crossings: $logPath has no row verdicts for $bench at $corner"
-    } elseif {[dict get $result schematic] eq ""} {
+    } elseif {![dict get $result stated]} {
         error "crossings: $logPath does not say which cells were simulated from their schematics"
     } elseif {$rc != 0 && $missed == 0 && [dict get $result failure] eq ""} {
         dict set result failure "signoff exited with status $rc although every row was met"
@@ -113,9 +116,9 @@ because ``signoff sim`` judges each row at the corner it is given." ""
     set rows {}
     foreach bench $benchNames {
         lassign [dict get $benches $bench] block reason
-        set schematic [lsort -unique [lmap corner $crossingNames {dict get $results $corner $bench schematic}]]
-        set schematic [lsearch -all -inline -not $schematic ""]
-        lappend rows [list $block ``$bench`` $reason [runs::escape [join $schematic "; "]]]
+        set schematic [lsort -unique [concat {*}[lmap corner $crossingNames {dict get $results $corner $bench schematic}]]]
+        set named [expr {[llength $schematic] ? [join $schematic ", "] : "none"}]
+        lappend rows [list $block ``$bench`` $reason [runs::escape $named]]
     }
     lappend lines [runs::table "16 10 52 22" {block bench "why it was chosen" "simulated from the schematic"} $rows]
 
@@ -134,7 +137,7 @@ because ``signoff sim`` judges each row at the corner it is given." ""
             }
             foreach {row verdict} [dict get $result rows] {
                 incr verdicts
-                if {[string match "met *" $verdict]} {
+                if {[regexp {^met\M} $verdict]} {
                     incr met
                 } else {
                     lappend failures "``$row`` at ``$corner``: [runs::escape $verdict]"

@@ -47,6 +47,26 @@ test crossings-schematic {the cells simulated from their schematics are kept} -b
     dict get [readCase cold_hv/drive drive cold_hv] schematic
 } -result {moltia_drive}
 
+test crossings-listed {a list of schematic cells is split into its names} -body {
+    dict get [readCase listed drive cold_hv] schematic
+} -result {moltia_bias moltia_drive}
+
+test crossings-configured {a run on configured netlists names no schematic cell} -body {
+    set result [readCase configured zt cold_hv]
+    list [dict get $result schematic] [dict get $result stated] [dict get $result rows]
+} -result {{} 1 {transimpedance {met: 128.73 dBOhm (at least 110) at cold_hv} bandwidth {met: 6.91214 MHz (at least 5) at cold_hv}}}
+
+test crossings-configured-page {a bench run only on configured netlists reads none, one on a schematic names it} -body {
+    set results {}
+    dict set results cold_hv zt [readCase configured zt cold_hv]
+    dict set results cold_hv drive [readCase listed drive cold_hv]
+    set conditions {cold_hv {corner x process ss vdd 3 temp 0 mos m res r cap c}}
+    set page [lindex [crossings::document {cold_hv} {zt drive} $results $conditions 7 "Tree."] 0]
+    list [regexp {``zt``\n     - [^\n]*\n     - none\n} $page] \
+        [regexp {``drive``\n     - [^\n]*\n     - moltia_bias, moltia_drive\n} $page] \
+        [regexp {All 3 row verdicts read met} $page]
+} -result {1 1 1}
+
 test crossings-unstated {a log that does not name its schematic cells fails} -body {
     readCase unstated drive cold_hv
 } -returnCodes error -match glob -result {*which cells were simulated*}
