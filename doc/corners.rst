@@ -89,19 +89,19 @@ met. No row had to be added. The lowest figure of each row was:
      - at
    * - transimpedance (dBOhm)
      - at least 110
-     - 126.5
+     - 126.7
      - ``ff_hot_lv``
    * - transimpedance, 12 mismatch samples (dBOhm)
      - at least 110
      - 126.0
-     - ``ff_hot_lv``, sample 7
+     - ``ff_hot_lv``, sample 9
    * - bandwidth (MHz)
      - at least 5
-     - 6.63
+     - 6.54
      - ``ss_hot_bcs``
    * - gain span (dB)
      - at least 6
-     - 8.83
+     - 8.72
      - ``ss_hot_bcs``
    * - drive stage gain (dB)
      - at least 18
@@ -109,7 +109,7 @@ met. No row had to be added. The lowest figure of each row was:
      - ``ss_hot_bcs``
    * - start-up settling (ms)
      - at most 20
-     - 1.93
+     - 1.89
      - ``ss_cold_hv``
 
 Slow transistors with best-case passives (``ss_hot_bcs``) give the lowest

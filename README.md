@@ -175,9 +175,8 @@ results and the main curves.
 
 The corner crossings, the operating-point margins of every transistor and
 the 30-sample mismatch runs of span, drive and cp are in `doc/corners.rst`.
-They were made before the bias, follower and drive blocks were drawn, with
-those three simulated from their schematics, and have not been run again
-since.
+The crossing and mismatch runs simulate the extracted blocks, and every
+sample and crossing meets its row.
 
 
 ## Pins
@@ -244,11 +243,11 @@ These targets run outside CI, and their results are recorded in
 
 | target | what it runs | wall time on 8 cores |
 |---|---|---|
-| `make crossings` | the shortest bench of each block at the four crossings, written to `doc/crossings.rst` | 191 s |
-| `make op-margins` | the operating point of every transistor at nine corners, written to `doc/op_margins.rst` | 16 s |
+| `make crossings` | the shortest bench of each block at the four crossings, written to `doc/crossings.rst` | 451 s |
+| `make op-margins` | the operating point of every transistor at nine corners, written to `doc/op_margins.rst` | 11 s |
 | `make op CORNER=name` | the same report for one corner, printed | a few seconds |
-| `make mismatch` | span, drive and cp over 30 fixed-seed samples at tt | 157 s |
-| `make datasheet` | the datasheet benches of `benches/datasheet.toml` and the oscillator at tt, and the plots of `doc/datasheet.rst` from the gnuplot scripts in `doc/plots/` | 135 s |
+| `make mismatch` | span, drive and cp over 30 fixed-seed samples at tt | 284 s |
+| `make datasheet` | the datasheet benches of `benches/datasheet.toml` and the oscillator at tt, the plots of `doc/datasheet.rst` from the gnuplot scripts in `doc/plots/`, and the layout pictures | 230 s |
 
 ## Open items
 
