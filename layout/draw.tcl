@@ -32,7 +32,7 @@ proc dot {kind x y {low ""}} {
     via $kind [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] $low
 }
 
-# Metal1 pad up to Metal3, or Metal4
+# device Metal2 up to Metal3, or to Metal4
 proc stack {to x y} {
     dot via2 $x $y 0
     if {$to >= 4} {

@@ -235,7 +235,7 @@ they are missing and checks for tcltest 2.5. It stops with a message naming
 the tool when xschem, ngspice, OpenVAF, Magic, Netgen, KLayout or `signoff`
 is missing, or when the kit is not under `$PDK_ROOT`, because these come
 with the machine and not from a package. On 8 cores the whole CI run took
-400 s of wall time in a fresh clone beside the shared folder, with CI=true
+446 s of wall time in a fresh clone beside the shared folder, with CI=true
 and an empty HOME, and all five configurations ended in SIGNOFF PASS.
 
 These targets run outside CI, and their results are recorded in
