@@ -201,7 +201,7 @@ sample and crossing meets its row.
 | benches/ | one ngspice deck per bench, the resonator and supply fixture, and the configurations crossings.toml, mismatch.toml and datasheet.toml that run outside CI |
 | scripts/ | Tcl measurements on waveforms (Fourier fit of the readout, start-up settling) and the crossing and operating-point reports |
 | tests/ | tcltest cases, their inputs in tests/cases/ and planted faults in tests/faults/ |
-| signoff/ | the locked limits, the configuration moltia.toml of the channel, one configuration per drawn block (moltia_bias.toml, moltia_front.toml, moltia_follower.toml, moltia_drive.toml), and the pending list |
+| signoff/ | the locked limits, the configuration moltia.toml of the channel, one configuration per drawn block (moltia_bias.toml, moltia_front.toml, moltia_follower.toml, moltia_drive.toml) with the kind, views and corners they share in blocks.common.toml, and the pending list |
 | doc/ | the datasheet with its plots and their gnuplot scripts in doc/plots/, the plan review table, the design failure notes, the corner, crossing and operating-point pages, and the layout pictures |
 
 ## Build and test
