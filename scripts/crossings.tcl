@@ -28,6 +28,11 @@ proc crossings::figures {text} {
     return $figures
 }
 
+# A verdict is met whatever view signoff names after the word
+proc crossings::met {verdict} {
+    return [regexp {^met\M} $verdict]
+}
+
 # Read what signoff printed for one bench at one crossing
 # Returns a dict with rc, failure (empty unless the bench failed), figures ({label name value ...}) and rows ({row verdict ...}).
 proc crossings::readLog {logPath rcPath bench corner} {
@@ -65,7 +70,12 @@ proc crossings::readLog {logPath rcPath bench corner} {
     }
 
     # a bench that ran must have printed figures and verdicts
-    set missed [llength [lsearch -all -not -regexp [dict values [dict get $result rows]] {^met\M}]]
+    set missed 0
+    foreach verdict [dict values [dict get $result rows]] {
+        if {![met $verdict]} {
+            incr missed
+        }
+    }
     if {[llength [dict get $result figures]] == 0} {
         if {[dict get $result failure] eq ""} {
             if {$rc == 0} {
@@ -137,7 +147,7 @@ because ``signoff sim`` judges each row at the corner it is given." ""
             }
             foreach {row verdict} [dict get $result rows] {
                 incr verdicts
-                if {[regexp {^met\M} $verdict]} {
+                if {[met $verdict]} {
                     incr met
                 } else {
                     lappend failures "``$row`` at ``$corner``: [runs::escape $verdict]"
