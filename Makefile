@@ -125,6 +125,19 @@ datasheet: netlists layout model
 	echo "datasheet: $$(( $$(date +%s) - start )) s of wall time" | tee build/datasheet/wall.log; \
 	if [ -n "$$failed" ]; then echo "datasheet: failed for$$failed"; exit 1; fi
 
+# output noise by device at both ends of the gain pin, outside CI
+BREAKDOWN_RUN := build/noise_breakdown/spec/noise_breakdown/tt
+
+.PHONY: noise-breakdown
+
+noise-breakdown: netlists layout model
+	@rm -rf build/noise_breakdown
+	@mkdir -p build/noise_breakdown
+	signoff sim $(DATASHEET_CONFIG) noise_breakdown --corner tt --out build/noise_breakdown \
+	  > build/noise_breakdown.log 2>&1 || { cat build/noise_breakdown.log; exit 1; }
+	@cat build/noise_breakdown.log
+	tclsh scripts/noise_breakdown.tcl $(BREAKDOWN_RUN) spice/moltia.spice build/netlist doc/noise_breakdown.rst
+
 # drawn blocks, one Magic script each, and the neighbour cells that block benches read as plain subcircuits
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))

@@ -81,30 +81,12 @@ proc opreport::parse {path} {
     return [dict create levels $levels devices $devices]
 }
 
-# Join continuation lines and drop comments of a SPICE file
-proc opreport::spiceLines {path} {
-    set text [runs::slurp op $path]
-    set lines {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
-
 # List the transistors of the channel as INSTANCE.DEVICE
 # The cells come from the netlists that were simulated, and their instance names from moltia_loops.
 proc opreport::transistors {cellsPath channelPath} {
     set cellDevices {}
     set current ""
-    foreach line [spiceLines $cellsPath] {
+    foreach line [runs::spiceLines op $cellsPath] {
         set words [string tolower $line]
         if {[lindex $words 0] eq ".subckt"} {
             set current [lindex $words 1]
@@ -120,7 +102,7 @@ proc opreport::transistors {cellsPath channelPath} {
     set found 0
     set inside 0
     set names {}
-    foreach line [spiceLines $channelPath] {
+    foreach line [runs::spiceLines op $channelPath] {
         set words [string tolower $line]
         if {[lindex $words 0] eq ".subckt"} {
             set inside [expr {[lindex $words 1] eq "moltia_loops"}]

@@ -13,6 +13,27 @@ proc runs::slurp {who path} {
     return $text
 }
 
+# Lines of a SPICE file with continuations joined and comments dropped
+proc runs::spiceLines {who path} {
+    return [spiceText [slurp $who $path]]
+}
+
+proc runs::spiceText {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
 # Read the corner that a signoff run deck was written for
 # Returns a dict with corner (the run folder's name), process, vdd, temp, mos, res and cap, as the deck states them.
 proc runs::conditions {deckPath} {

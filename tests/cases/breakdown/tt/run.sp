@@ -1,0 +1,4 @@
+* run at tt, 3.3 V, 27 C
+.lib /pdk/models/cornerMOShv.lib mos_tt
+.lib /pdk/models/cornerRES.lib res_typ
+.lib /pdk/models/cornerCAP.lib cap_typ
