@@ -6,7 +6,9 @@ hand calculation only. A second reading of the plan and the specification
 added case 8 later, and a reading of the channel's operating points and
 gain law at the five corners, once it simulated, added cases 9 and 10. A
 reading of the drawn first stage and of the schematic sheets added cases 11
-and 12.
+and 12. A review of the plan's section "Noise at every gain setting and a
+faster first stage", by hand calculation and short device runs of M1 and M4
+on copies of the drawn channel, added cases 13 to 17.
 The table gives each failing case, the change it caused and the run that
 now covers it. Every run named here is part of
 ``signoff run signoff/moltia.toml`` unless the table says otherwise.
@@ -62,17 +64,20 @@ now covers it. Every run named here is part of
        follower were left out with M7 on.
      - minor
      - Noise budget recounted at both ends of the gain pin.
-     - ``noise`` row (``noise.in_fa``), with ``noise.in_low_fa`` printed
-       at the lowest gain.
+     - ``noise`` row (``noise.in_fa``) at the highest gain, and the
+       ``noise_lowest_gain`` row (``noise.in_low_fa``) at the lowest gain,
+       both at every corner.
    * - 6
      - X clips before the drive stage, near 0.3 to 0.5 V peak-to-peak at
        OUT.
      - minor
      - Readout benches keep X under 50 mV peak. The model's amplitude limit
        sits at X. The block transient of the model bench later measured
-       0.61 to 0.82 V of room above the DC level of X and 0.72 to 0.78 V
-       below it over the corners, far more than the planned 0.12 V. X
-       therefore clips only near 3 V peak-to-peak at OUT, about where the
+       0.61 to 0.82 V of room above the DC level of X and 0.727 to 0.815 V
+       below it over the five corners (``model.xhi_mv`` and
+       ``model.xlo_mv`` of the CI run recorded in the README, extracted
+       blocks), far more than the planned 0.12 V. X therefore clips only
+       near 3 V peak-to-peak at OUT, about where the
        drive stage does, and the replica M1r, which has its own cascode,
        keeps following IN while X is clipped. The model bounds X at the
        measured room and the current of M8 at the measured output levels.
@@ -118,9 +123,10 @@ now covers it. Every run named here is part of
      - The gain pin acts only above about 2.3 V. Zt at 1 MHz stays within
        0.1 dB from VCTRL = 1.5 V up to 2.3 V at tt (2.4 V at ss_hot,
        2.1 V at ff_cold). It then falls by about 8 dB within the next
-       0.6 V, and by 9.2 dB in all at 3.3 V at tt, because the source of
-       M7 sits at the level of D and its threshold with body effect is
-       near 0.9 V.
+       0.6 V, and by 9.10 dB in all at 3.3 V at tt (``span.span_db`` of
+       the CI run recorded in the README, extracted blocks), because the
+       source of M7 sits at the level of D and its threshold with body
+       effect is near 0.9 V.
      - minor
      - None, because the span row holds at every corner. The datasheet
        states where the pin acts at each corner, and that VCTRL must stay
@@ -142,9 +148,17 @@ now covers it. Every run named here is part of
        of both NMOS rows, and p+ rings on VSS surround M1's well and the
        pseudo-resistor group. The dummy capacitors were removed (the
        README's layout section gives the kit's mismatch figure behind it).
-     - LVS of ``signoff/moltia_front.toml``, its ``front_crossover`` row,
-       and the channel rows of ``signoff/moltia.toml`` on the extracted
-       stage.
+     - The input wire from IN to FB is now drawn and extracted, so the
+       ``front_crossover`` row of ``signoff/moltia_front.toml`` and the
+       channel rows of ``signoff/moltia.toml`` include it. LVS of
+       ``signoff/moltia_front.toml`` requires every port to be labelled on
+       the top cell. No test covers the MND placement, the dummies or the
+       removed capacitor ring. LVS drops shorted dummies, so it fails only
+       on a dummy that is not tied off, and the kit's mismatch model draws
+       every device alike wherever it is placed. The 12
+       transimpedance mismatch samples draw the kit's cap_cmim mismatch,
+       on which the case for removing the ring rests, but nothing models
+       the edge effects of the MIM etch that a ring guards against.
    * - 12
      - The four schematics placed devices on a grid joined only by net
        labels, so a sheet showed no topology.
@@ -152,6 +166,69 @@ now covers it. Every run named here is part of
      - Every sheet is redrawn with wires, signal left to right and the
        supplies at top and bottom. Net labels remain on long bias returns
        and bodies, and name the inner nets.
-     - LVS of each block's configuration, and the sorted device lines of
-       each netlist, which are the same as before the redraw apart from the
-       removed wire loads.
+     - LVS of each block's configuration, which matches the drawn block
+       against the wired sheet, so a wiring slip in a sheet fails there. No
+       bench, target or test compares the sorted device lines of the
+       netlists, and none checks how a sheet is drawn.
+   * - 13
+     - More current in M1 and M1r cannot hold the transimpedance, because
+       Zt1 = N Vov4 / (2 I1) whatever the mirror ratio. With 1.7 times the
+       current, 1/gm4 falls from 9.70 to 7.69 kOhm at ss_hot (-2.0 dB), the
+       highest gain at ff_hot falls to 124.66 dBOhm against the 124.6 that
+       the oscillator mode needs, and resonator 1 regulates above the
+       ceiling of the level control.
+     - critical
+     - The relation, and fu Zt1 = (gm1/I1) Vov4 / (4 pi (C0 + Cp)), are
+       written into the plan. The transimpedance must be at least
+       125.6 dBOhm at every corner, and the crossover target is cut to
+       what the differential mode needs (20 % up).
+     - No row covers it yet. The faster first stage is not built, and it
+       will bring its row (``zt.zt_db`` at least 125.6 dBOhm at every
+       corner).
+   * - 14
+     - gm1 rises far less than the current. A device run gives 1.34 times
+       the gm for 1.7 times the current at four corners, so the planned
+       1.55 times would need 2.25 times the current, about 2.50 mW at tt,
+       and even 0.23 mW more puts the oscillator top over its 2.5 mW.
+     - serious
+     - Channel power held at 2.17 mW at tt, with current added only where
+       the bias distribution pays for it.
+     - No row covers it yet. The faster first stage will bring the power
+       row of at most 2.17 mW at tt.
+   * - 15
+     - An RC lowpass on a mirror reference with R C near 1 us cannot cut
+       its noise by 20 dB, because above its corner the resistor adds
+       sqrt(4kT/R)/(omega C) of its own. At a 200 kHz corner the resistor
+       gives back all that the filter takes off.
+     - serious
+     - R C of 50 us or more from a MOS resistor between each mirror
+       reference and the gates it feeds, as the sink bias of
+       moltia_front already has on VBF, and start-up rechecked.
+     - The ``noise_lowest_gain`` row (``noise.in_low_fa`` at most
+       350 fA/rtHz), the ``noise_pin_worst`` row
+       (``noise.in_pin_worst_fa`` at most 350 fA/rtHz, the gain pin
+       stepped by 0.1 V), the ``noise_highest_gain_held`` row
+       (``noise.in_fa`` at most 214 fA/rtHz) and the ``startup`` row, all
+       at every corner. The three noise rows stand on ``signoff/pending``
+       until the reference chains are filtered.
+   * - 16
+     - Halving C1 doubles the swing at X in the oscillator mode. X/OUT =
+       1 / (omega C1 Rm) goes from 1.16 to 2.31 at 1.147 MHz, so VAMP
+       0.25 V puts X at 0.58 V peak against half of its 0.61 V of room.
+     - serious
+     - C1 kept at about 100 fF.
+     - No row covers it yet. The faster first stage will bring the
+       oscillator mode's row on the X peak.
+   * - 17
+     - The noise budget did not add up. The faster first stage adds about
+       11,000 fA^2/Hz at tt (M1 and M1r 140 to 175 fA/rtHz, more in the X
+       sink and M4) against the 3,600 that filtering MN0 saves, which
+       gives about 240 fA/rtHz at ff_hot against the 214 held. At the
+       lowest gain, 240 and 220 fA/rtHz add to 326 against the planned
+       300.
+     - moderate
+     - The path through M7 budgeted at 170 fA/rtHz, and the highest-gain
+       noise held at 214 fA/rtHz by the bias filter, with the smaller
+       speed-up of case 13.
+     - The ``noise_lowest_gain``, ``noise_pin_worst`` and
+       ``noise_highest_gain_held`` rows at every corner.

@@ -286,8 +286,8 @@ Capacitors over the generator's size
 
 The kit's cap_cmim generator stops at 30 um. CC (31.5 um square) and C3
 (39 um square) are drawn as four equal units in parallel with the same total
-area, which LVS merges, and the follower's RC (85 um long) as two halves in
-series, because one strip is taller than the block.
+area, which LVS merges. The follower's RC (85 um long) is taller than the
+block when it stands upright, so it is laid as one strip along the top edge.
 
 Missed labels in the layout scripts
 -----------------------------------

@@ -4,9 +4,12 @@
 source [file join [file dirname [info script]] runs.tcl]
 
 namespace eval crossings {
+    # design folders that the runs read, for the tree stamp
+    variable folders {xschem layout spice benches signoff}
+
     # block and reason for each bench
     variable benches {
-        startup {moltia_bias {The bias block has no bench of its own, and start-up from a supply ramp is where a cascoded, self-biased mirror fails first. Its row holds at every corner, unlike the power row, and the 40 ms transient takes about half a minute.}}
+        startup {moltia_bias {Start-up from a supply ramp is where a cascoded, self-biased mirror fails first, and the bias block's own ``current`` bench takes only an operating point. The startup row holds at every corner, unlike the power row, and the 40 ms transient takes about half a minute.}}
         zt      {moltia_front {One AC sweep of the channel at the highest gain gives the transimpedance and bandwidth that the first stage sets. signoff adds its 12 mismatch samples at the crossing.}}
         span    {moltia_follower {One operating point and one AC point at 1 MHz, at both ends of the gain pin, where the follower and M7 set the span.}}
         drive   {moltia_drive {The drive stage alone into the 2 pF electrode, one AC sweep.}}
@@ -214,6 +217,7 @@ proc crossings::main {arguments} {
     }
     lassign $arguments docPath logFolder seconds crossingNames benchNames
     variable benches
+    variable folders
     if {![string is integer -strict $seconds]} {
         error "crossings: SECONDS must be a whole number"
     }
@@ -246,7 +250,7 @@ proc crossings::main {arguments} {
         }
     }
 
-    lassign [document $crossingNames $benchNames $results $conditions $seconds [runs::treeSentence]] text failed
+    lassign [document $crossingNames $benchNames $results $conditions $seconds [runs::treeSentence "The schematics and layout scripts" $folders]] text failed
     set channel [open $docPath w]
     puts -nonewline $channel $text
     close $channel

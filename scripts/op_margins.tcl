@@ -4,7 +4,10 @@
 source [file join [file dirname [info script]] op_report.tcl]
 source [file join [file dirname [info script]] runs.tcl]
 
-namespace eval opmargins {}
+namespace eval opmargins {
+    # The runs simulate the schematics, so the layout scripts are left out of the tree stamp.
+    variable folders {xschem spice benches signoff}
+}
 
 # Text of one margin
 proc opmargins::cell {row} {
@@ -99,6 +102,7 @@ proc opmargins::main {arguments} {
         error "usage: op_margins.tcl DOC OPDIR SECONDS CORNER..."
     }
     set arguments [lassign $arguments docPath opFolder seconds]
+    variable folders
     if {![string is integer -strict $seconds]} {
         error "op: SECONDS must be a whole number"
     }
@@ -113,7 +117,7 @@ proc opmargins::main {arguments} {
         lappend runs [list $corner [runs::conditions [file join $folder run.sp]] $run]
     }
 
-    lassign [document $runs $opreport::exempt $seconds [runs::treeSentence]] text flagged
+    lassign [document $runs $opreport::exempt $seconds [runs::treeSentence "The schematics" $folders]] text flagged
     set channel [open $docPath w]
     puts -nonewline $channel $text
     close $channel

@@ -60,12 +60,15 @@ proc runs::table {widths header rows} {
     return [join $lines \n]
 }
 
-# Commit and uncommitted design files of the work tree
-proc runs::tree {} {
+# Commit and uncommitted files of the work tree under the given folders
+proc runs::tree {folders} {
+    if {[llength $folders] == 0} {
+        error "runs: no folders to stamp"
+    }
     if {[catch {exec git rev-parse --short HEAD} commit]} {
         error "runs: git cannot name the commit: $commit"
     }
-    if {[catch {exec git status --porcelain -- xschem spice benches signoff} changes]} {
+    if {[catch {exec git status --porcelain -- {*}$folders} changes]} {
         error "runs: git status failed: $changes"
     }
     set files [lmap line [split $changes \n] {string range $line 3 end}]
@@ -73,11 +76,18 @@ proc runs::tree {} {
 }
 
 # Sentence on the tree that was simulated
-proc runs::treeSentence {} {
-    lassign [tree] commit files
-    set sentence "The schematics were those of commit $commit"
+# The subject names what the folders hold, for example "The schematics and layout scripts".
+proc runs::treeSentence {subject folders} {
+    lassign [tree $folders] commit files
+    set sentence "$subject were those of commit $commit"
     if {[llength $files] == 0} {
-        append sentence " with no uncommitted changes to xschem/, spice/, benches/ or signoff/."
+        set names [lmap folder $folders {string cat $folder /}]
+        set listed [join [lrange $names 0 end-1] ", "]
+        if {[llength $names] > 1} {
+            append listed " or "
+        }
+        append listed [lindex $names end]
+        append sentence " with no uncommitted changes to $listed."
     } else {
         append sentence ", with uncommitted changes to [join [lmap file $files {string cat ``$file``}] {, }]."
     }

@@ -74,16 +74,22 @@ signoff/BLOCK.toml`: zero errors in the kit's KLayout DRC deck, an LVS match
 against its schematic, and one row of the project's own on the extracted
 block, at tt, ss_hot and ff_cold. Its bench loads the block with its real
 neighbours, which come into the deck as their schematic subcircuits. Every
-port ends on the block's edge, labelled on metal in the top cell, so the
-blocks can be joined by abutment or short straps. The wire loads of
-`spice/moltia.spice` stand only for those straps.
+port ends on the block's edge, labelled on metal in the top cell. The ports
+of neighbouring blocks do not line up, though. D and S2 each change metal
+and position from one block to the next, the bias outputs leave moltia_bias in
+the reverse order of the follower's inputs, and VSS is on a different metal
+in different blocks. Joining the blocks therefore needs a routed top, which
+the moltia architecture plans as later work (section "Assembly of the
+tops"). The wire loads between blocks in `spice/moltia.spice` are estimates
+for that routing. The size in the table is the bounding box of the top cell
+that `make layout` prints.
 
 | block | size (um) | area (um2) | wiring (fF) | row | limit | tt | worst |
 |---|---|---|---|---|---|---|---|
 | moltia_bias | 42.5 x 42.9 | 1,838 | 170 | current from IBN_F into the first stage (uA) | 7.1 to 21 | 10.11 | 10.06 (ss_hot) |
-| moltia_front | 125.3 x 111.5 | 13,993 | 420 | first-stage crossover at Cp 200 fF (MHz) | at least 4.3 | 6.04 | 5.29 (ss_hot) |
+| moltia_front | 125.3 x 111.5 | 13,971 | 420 | first-stage crossover at Cp 200 fF (MHz) | at least 4.3 | 6.04 | 5.29 (ss_hot) |
 | moltia_follower | 114.5 x 59.0 | 6,754 | 418 | gain from D to S2 at 1 MHz, M7 off | at least 0.6 | 0.803 | 0.800 (ff_cold) |
-| moltia_drive | 88.4 x 46.7 | 4,122 | 204 | gain from S2 to OUT at 1 MHz in the channel (dB) | at least 18 | 23.0 | 22.8 (ss_hot) |
+| moltia_drive | 88.4 x 46.2 | 4,080 | 204 | gain from S2 to OUT at 1 MHz in the channel (dB) | at least 18 | 23.0 | 22.8 (ss_hot) |
 
 The limits follow from the channel. Below 7.1 uA from IBN_F the first-stage
 crossover at ss_hot falls under 4.3 MHz, and above 21 uA the power at tt
@@ -95,12 +101,14 @@ follower at least -4.5 dB (0.6). The drive row takes the specification's
 
 ![moltia_bias layout](doc/moltia_bias_layout.png)
 
-moltia_bias places its NMOS mirror units common-centroid about the reference
-MN0 (E MN4 MN2 MN0 MN1 MN3 E, E a dummy) with the cascodes in the row above
-in the same order. Each 8 um PMOS mirror device is split in two halves,
-placed E 4a 3a 2a 0a 0b 2b 3b 4b E, so that every output is centred on MP0.
-The NMOS groups sit in a p+ ring on VSS and the PMOS groups in one n-well
-with its n+ ring on VDD. All outputs end on the right-hand edge.
+moltia_bias places its NMOS mirror units in one row about the reference MN0
+(E MN4 MN2 MN0 MN1 MN3 E, E a dummy) with the cascodes in the row above in
+the same order. Each NMOS output is a single unit one or two places from
+MN0, so these outputs are not common-centroid. Each 8 um PMOS mirror device
+is split in two halves, placed E 4a 3a 2a 0a 0b 2b 3b 4b E, so that every
+output is centred on MP0. The NMOS groups sit in a p+ ring on VSS and the
+PMOS groups in one n-well with its n+ ring on VDD. All outputs end on the
+right-hand edge.
 
 ![moltia_front layout](doc/moltia_front_layout.png)
 
@@ -109,7 +117,7 @@ cells with the 26 units of C2 around it. M1 and M1r, and the cascodes M2
 and M2r in two common-centroid rows, are interdigitated with dummies at the
 ends. The sink diode MND sits in the fourth of eight places of its row
 (E MN1 MN1 MND MN1 MN1 MN1 E), as the cascode diode MNC does in the row
-above. With five MN1 units and one MND a row cannot be symmetric, so the
+below. With five MN1 units and one MND a row cannot be symmetric, so the
 centroid of the MN1 units lies 0.6 of a pitch (2.0 um) from MND. p+ rings on
 VSS surround M1's well and the pseudo-resistor group with M4. IN and FB end
 side by side on the top edge, with D, IPR, IBP, VDD and VSS, and IBN leaves
@@ -124,7 +132,7 @@ the edge effects of the MIM etch, which the kit does not model. Even 1 % on
 each of the 20 edge units of C2 would move the gain by under 0.07 dB. The
 28 dummies are gone, so the VSS sheet under the array shrinks from 137 by
 65 um to 113 by 41 um, and with the trunks drawn closer the block is
-13,993 um2 in place of 17,315 um2.
+13,971 um2 in place of 17,290 um2.
 
 ![moltia_follower layout](doc/moltia_follower_layout.png)
 
@@ -143,8 +151,9 @@ edge. The extracted wiring puts 173 fF on S2 and 82 fF on G2, against the
 moltia_drive places M8 in two halves with its mirror unit M0 between them,
 and the cascode M9 and M0C in the row above in the same order, in a p+ ring
 on VSS. C3 is four 19.5 um units in parallel next to G8. RB and RL are
-single strips of their full length along the top edge, each with a dummy
-strip beside it, and RL lies under RB so that the two track.
+each one strip of its full length with a dummy strip beside it. RB runs
+along the top edge, and RL lies beside it, parallel and on the side away
+from the edge, so that the two track.
 
 Each picture is made by `make layout-png` from the GDS of `make layout`,
 with the port names, the device groups and a 10 um bar, and shows the block
