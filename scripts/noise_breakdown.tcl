@@ -246,7 +246,7 @@ proc breakdown::page {result count} {
     set views [lsort -unique [dict values [dict get $result views]]]
     set lines [list "Noise breakdown" "===============" "" \
         "``make noise-breakdown`` wrote this page from a run of ``benches/noise_breakdown.sp``. Do not edit it by hand. Rerun the target instead." ""]
-    lappend lines "The bench feeds the channel as the noise bench does (Cp 100 fF, the resonator replaced by its 210 aF feedthrough) and runs ``.noise`` at 2 MHz with one summary per device, at [dict get $conditions corner] ([dict get $conditions vdd] V, [dict get $conditions temp] C) on [join $views { and }] netlists. Each device's output noise power is divided by the transimpedance at 2 MHz to give its input-referred share, and the fingers and units that extraction splits a device into are summed under its schematic name. A device whose connections match two schematic devices carries both names. [runs::treeSentence]" ""
+    lappend lines "The bench feeds the channel as the noise bench does (Cp 100 fF, the resonator replaced by its 210 aF feedthrough) and runs ``.noise`` at 2 MHz with one summary per device, at [dict get $conditions corner] ([dict get $conditions vdd] V, [dict get $conditions temp] C) on [join $views { and }] netlists. Each device's output noise power is divided by the transimpedance at 2 MHz to give its input-referred share, and the fingers and units that extraction splits a device into are summed under its schematic name. A device whose connections match two schematic devices carries both names. [runs::treeSentence "The schematics and layout scripts" {xschem layout spice benches signoff}]" ""
     foreach end $ends {
         set run [dict get $result $end run]
         set rows [dict get $result $end rows]
