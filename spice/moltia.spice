@@ -10,7 +10,8 @@ Xfollower VDD VSS D DF S2 VCTRL IBN_S IBP_S IPR_S moltia_follower
 Xdrive VDD VSS S2 OUT IBN_D IPR_D moltia_drive
 
 * Estimated loads of the wiring between blocks. Each drawn block carries its
-* own extracted wiring, so these stand only for the straps that join them.
+* own extracted wiring, so these stand only for the routing of a top that
+* joins the blocks, which is not drawn yet.
 XWIN IN VSS cparasitic C=4f
 XWD D VSS cparasitic C=8f
 XWS2 S2 VSS cparasitic C=8f
