@@ -97,7 +97,7 @@ foreach end lo hi
 * follower NMOS
   set cell = xfollower
   set kind = nmos
-  foreach dev xmn0 xmn1 xm7 xmrr xmra xmrb
+  foreach dev xmn0 xmn1 xm7 xmrr xmra xmrb xmns
     foreach quantity ids vgs vds vdss
       let value = $head$end$mid$cell$dot$dev$nsg$kind$open$quantity]
       echo "$end$bar$cell$bar$dev$bar$quantity = $&value"
@@ -107,7 +107,7 @@ foreach end lo hi
 * follower PMOS
   set cell = xfollower
   set kind = pmos
-  foreach dev xmp0 xmp0c xm6 xm6c xm5 xmpr xmprc xm4r xm5r
+  foreach dev xmp0 xmp0c xm6 xm6c xm5 xmpr xmprc xm4r xm5r xmf xmfr
     foreach quantity ids vgs vds vdss
       let value = $head$end$mid$cell$dot$dev$nsg$kind$open$quantity]
       echo "$end$bar$cell$bar$dev$bar$quantity = $&value"

@@ -439,9 +439,9 @@ its device groups and a 10 um bar.
      - 13,993
      - 420
    * - moltia_follower
-     - 114.5 x 59.0
-     - 6,754
-     - 418
+     - 151.5 x 63.7
+     - 9,655
+     - 493
    * - moltia_drive
      - 88.4 x 46.7
      - 4,122
@@ -468,7 +468,8 @@ the channel netlist does.
 .. figure:: moltia_follower_layout.png
 
    moltia_follower as drawn by ``layout/moltia_follower.tcl``. M5 sits in
-   its own well with its body on S2.
+   its own well with its body on S2, and CF lies over the east end of the
+   mirror.
 
 .. figure:: moltia_drive_layout.png
 

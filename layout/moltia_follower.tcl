@@ -58,7 +58,7 @@ puts "moltia_follower: M6, MP0 and MPR mirror rows"
 # One row of 37 units for M6, MP0 and MPR and one for their cascodes, with the
 # reference and replica units centred so every group shares the row centroid.
 set pattern {E M M M M M M M M M M M M M P M R M R M R M P M M M M M M M M M M M M M E}
-set upper {w 5 l 1 nf 1 m 1 guard 0 botc 0 viagate 0}
+set upper {w 5 l 2 nf 1 m 1 guard 0 botc 0 viagate 0}
 set cascode {w 5 l 0.5 nf 1 m 1 guard 0 botc 0 viagate 0}
 array set upname {M XM6 P XMP0 R XMPR E XDU}
 array set casname {M XM6C P XMP0C R XMPRC E XDC}
@@ -80,6 +80,12 @@ lassign [dict get $u G] ugatex ugate
 lassign [dict get $c D] cdrain
 lassign [dict get $c S] csource
 lassign [dict get $c G] cgatex cgate
+
+# MF and MFR of the PB filter share the well in a row above the upper units
+set mfparams {w 0.5 l 20 nf 1 m 1 guard 0 botc 0 viagate 0}
+set mfrparams {w 2.5 l 1 nf 4 m 1 guard 0 botc 0 viagate 0}
+set mfsize [sample sg13_hv_pmos $mfparams {}]
+set mfrsize [sample sg13_hv_pmos $mfrparams {}]
 
 # Shift the cascode row so each cascode source lies under its upper drain,
 # which joins them with a straight Metal2 bridge.
@@ -118,7 +124,8 @@ for {set k 0} {$k < $columns} {incr k} {
 set rl [expr {min($mx, $mx + $shift) - 1.8}]
 set rr [expr {max($colx($end) + $pitch, $colx($end) + $shift + [dict get $c width]) + 1.8}]
 set rb [expr {$cy - 1.8}]
-set rt [expr {$uy + $rowheight + 1.8}]
+set fy [expr {$uy + $rowheight + 1.0}]
+set rt [expr {$fy + [dict get $mfrsize height] + 1.8}]
 rect nwell [expr {$rl - 0.7}] [expr {$rb - 0.7}] [expr {$rr + 0.7}] [expr {$rt + 0.7}]
 ring hvnsub $rl $rb $rr $rt
 set welltop [expr {$rt + 0.7}]
@@ -181,40 +188,66 @@ foreach k [list 0 $end] side {left right} {
     }
 }
 
-# join the gates: PB on the upper row, IBP on the cascode row
+# Join the gates. The two MP0 units keep their own PB pads, and the M6 and MPR
+# gates between them form three PBF segments of the upper gate line.
 set pbgate [expr {$uy + $ugate}]
 set ibpgate [expr {$cy + $cgate}]
-rect metal1 [expr {$colx(1) + $ugatex - 0.2}] [expr {$pbgate - 0.105}] \
-    [expr {$colx([expr {$end - 1}]) + $ugatex + 0.2}] [expr {$pbgate + 0.105}]
+set references [lsearch -all $pattern P]
+set segments {}
+set segment {}
+for {set k 1} {$k < $end} {incr k} {
+    if {$k in $references} {
+        lappend segments $segment
+        set segment {}
+    } else {
+        lappend segment $k
+    }
+}
+lappend segments $segment
+foreach segment $segments {
+    set west [lindex $segment 0]
+    set east [lindex $segment end]
+    rect metal1 [expr {$colx($west) + $ugatex - 0.2}] [expr {$pbgate - 0.105}] \
+        [expr {$colx($east) + $ugatex + 0.2}] [expr {$pbgate + 0.105}]
+}
 rect metal1 [expr {$colx(1) + $shift + $cgatex - 0.2}] [expr {$ibpgate - 0.105}] \
     [expr {$colx([expr {$end - 1}]) + $shift + $cgatex + 0.2}] [expr {$ibpgate + 0.105}]
 
-# take the PB gate line down to the PB bus at the first reference column
-set x [expr {$colx([lsearch $pattern P]) + $ugatex}]
-lift $x $pbgate
-dot via3 $x $pbgate
-rect metal4 [expr {$x - 0.2}] [lindex $busof(PB) 0] [expr {$x + 0.2}] [expr {$pbgate + 0.2}]
-via via3 [expr {$x - 0.1}] [expr {[lindex $busof(PB) 0] + 0.05}] [expr {$x + 0.1}] [expr {[lindex $busof(PB) 1] - 0.05}] 0.05 0.05
+# take each PB pad down to the PB bus in Metal4, the bus drawn out under the east one
+foreach k $references {
+    set x [expr {$colx($k) + $ugatex}]
+    lassign $busof(PB) y1 y2
+    rect metal3 [expr {$first(PB) - 0.3}] $y1 [expr {max($x, $last(PB)) + 0.3}] $y2
+    lift $x $pbgate
+    dot via3 $x $pbgate
+    rect metal4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] [expr {$pbgate + 0.2}]
+    via via3 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}] 0.05 0.05
+}
+set pbx [expr {$colx([lindex $references end]) + $ugatex}]
+
+# Join the PBF segments on a Metal3 strap just above the gate line, lifted at
+# the middle pad of each segment. It runs east to CF, across the upper row
+# from the S2 bus of the cascode row.
+set pbfstrap [list [expr {$pbgate + 0.45}] [expr {$pbgate + 0.85}]]
+foreach segment $segments {
+    set x [expr {$colx([lindex $segment [expr {[llength $segment] / 2}]]) + $ugatex}]
+    lift $x $pbgate
+    rect metal3 [expr {$x - 0.2}] [expr {$pbgate - 0.2}] [expr {$x + 0.2}] [lindex $pbfstrap 1]
+}
 
 # Cascode-gate resistor
 puts "moltia_follower: RC"
 
 # Lay RC as one strip along the top edge, turned so that R1 faces east. The
-# PB end sits over a gate pad of the upper row and the IBP end over the IBP
-# line, so each end drops straight down in Metal4.
-set rcparams {w 0.5 l 85 b 0 bar 0 guard 0}
+# PB end sits over the east PB pad and the IBP end over the IBP line, so each
+# end drops straight down in Metal4.
+set rcparams {w 0.5 l 72 b 0 bar 0 guard 0}
 device XRC rppd $rcparams 0 0
 select cell XRC
 rotate 90
 select clear
 set reach [expr {[lindex [term XRC R1] 0] - [lindex [bbox XRC] 0]}]
 
-# take the first gate pad that keeps RC inside the west margin
-set k 1
-while {$colx($k) + $ugatex - $reach < $left} {
-    incr k
-}
-set pbx [expr {$colx($k) + $ugatex}]
 select cell XRC
 move to [snap [expr {$pbx - $reach}]] [snap [expr {$welltop + 0.5}]]
 select clear
@@ -227,12 +260,10 @@ foreach end {R1 R2} {
     rect metal2 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
 }
 
-# drop the PB end onto the upper gate line
+# drop the PB end onto the east PB pad
 lassign [term XRC R1] x y
 dot via2 $x $y 0
 dot via3 $x $y
-lift $x $pbgate
-dot via3 $x $pbgate
 rect metal4 [expr {$x - 0.2}] [expr {$pbgate - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 
 # Take IBP off the cascode gate line between two Metal2 strips, then in Metal4
@@ -240,11 +271,81 @@ rect metal4 [expr {$x - 0.2}] [expr {$pbgate - 0.2}] [expr {$x + 0.2}] [expr {$y
 set ibpx [expr {$colx(1) + ($udrain + $pitch + $shift + $cdrain) / 2.0}]
 lift $ibpx $ibpgate
 dot via3 $ibpx $ibpgate
-rect metal4 0 [expr {$ibpgate - 0.3}] [expr {$ibpx + 0.2}] [expr {$ibpgate + 0.3}]
 lassign [term XRC R2] x y
+rect metal4 0 [expr {$ibpgate - 0.3}] [expr {max($ibpx, $x) + 0.2}] [expr {$ibpgate + 0.3}]
 dot via2 $x $y 0
 dot via3 $x $y
 rect metal4 [expr {$x - 0.2}] $ibpgate [expr {$x + 0.2}] [expr {$y + 0.2}]
+
+# PB filter
+puts "moltia_follower: MF, MFR and CF"
+
+# MFR sits just west of the PB riser and MF beside it, both on the row floor
+set mfrx [expr {$pbx - 0.9 - [dict get $mfrsize width]}]
+set mfx [expr {$mfrx - 1.0 - [dict get $mfsize width]}]
+device XMF sg13_hv_pmos $mfparams $mfx $fy
+device XMFR sg13_hv_pmos $mfrparams $mfrx $fy
+widen XMF
+lassign [term XMF D] mfdx mfy
+lassign [term XMF S] mfsx
+lassign [term XMF G] mfgx mfgy
+set mfrxs [strips XMFR 4]
+
+# PB bus under both devices, fed from the PB riser
+set pbbus [list [expr {$mfy - 0.2}] [expr {$mfy + 0.2}]]
+rect metal3 [expr {$mfsx - 0.2}] [lindex $pbbus 0] [expr {$pbx + 0.2}] [lindex $pbbus 1]
+dot via2 $mfsx $mfy 0
+foreach x [list [lindex $mfrxs 1] [lindex $mfrxs 3]] {
+    dot via2 $x $mfy 0
+}
+dot via3 $pbx $mfy
+
+# PG bus above it: the MFR drains, the MFR gates and the MF gate
+lassign [term XMFR G0] g0x mfrgy
+lassign [term XMFR G3] g3x
+set pgy [expr {$mfrgy - 0.74}]
+set pgbus [list [expr {$pgy - 0.2}] [expr {$pgy + 0.2}]]
+rect metal3 [expr {$mfgx - 0.2}] [lindex $pgbus 0] [expr {[lindex $mfrxs end] + 0.2}] [lindex $pgbus 1]
+foreach x [list [lindex $mfrxs 0] [lindex $mfrxs 2] [lindex $mfrxs 4]] {
+    dot via2 $x $pgy 0
+}
+rect metal1 [expr {$g0x - 0.2}] [expr {$mfrgy - 0.105}] [expr {$g3x + 0.2}] [expr {$mfrgy + 0.105}]
+set x [lindex [term XMFR G1] 0]
+lift $x $mfrgy
+rect metal3 [expr {$x - 0.2}] [lindex $pgbus 0] [expr {$x + 0.2}] [expr {$mfrgy + 0.2}]
+lift $mfgx $mfgy
+rect metal3 [expr {$mfgx - 0.2}] [expr {$mfgy - 0.2}] [expr {$mfgx + 0.2}] [lindex $pgbus 1]
+
+# MF drain down to the PBF strap
+dot via2 $mfdx $mfy 0
+rect metal3 [expr {$mfdx - 0.2}] [lindex $pbfstrap 0] [expr {$mfdx + 0.2}] [expr {$mfy + 0.2}]
+
+# Place CF over the east end of the mirror. Its bottom plate is VDD, which
+# shields the PBF top plate from the wiring below.
+set cfparams {w 14 l 14}
+set cfsize [sample cap_cmim $cfparams {}]
+set cfx [expr {$rr - 0.5 - [dict get $cfsize width]}]
+set cfy [expr {($rb + $rt - [dict get $cfsize height]) / 2.0}]
+device XCF cap_cmim $cfparams $cfx $cfy
+
+# run the PBF strap out to a stack beside CF and across to its top plate
+set stackx [expr {$cfx - 1.2}]
+set stacky [expr {([lindex $pbfstrap 0] + [lindex $pbfstrap 1]) / 2.0}]
+set firstlift [expr {$colx([lindex $segments 0 [expr {[llength [lindex $segments 0]] / 2}]]) + $ugatex}]
+rect metal3 [expr {$firstlift - 0.2}] [lindex $pbfstrap 0] [expr {$stackx + 0.2}] [lindex $pbfstrap 1]
+dot via3 $stackx $stacky
+dot via4 $stackx $stacky
+rect metal5 [expr {$stackx - 0.5}] [expr {$stacky - 0.5}] [expr {$stackx + 0.5}] [expr {$stacky + 0.5}]
+via via5 [expr {$stackx - 0.31}] [expr {$stacky - 0.31}] [expr {$stackx + 0.31}] [expr {$stacky + 0.31}]
+rect metal6 [expr {$stackx - 1.0}] [expr {$stacky - 1.0}] [expr {$cfx + [dict get $cfsize width] / 2.0}] [expr {$stacky + 1.0}]
+
+# drop the bottom plate onto the VDD bus
+foreach f {0.25 0.75} {
+    set x [expr {$cfx + $f * [dict get $cfsize width]}]
+    set y [expr {([lindex $vddbus 0] + [lindex $vddbus 1]) / 2.0}]
+    dot via3 $x $y
+    dot via4 $x $y
+}
 
 # Pseudo-resistor and IBN mirror
 puts "moltia_follower: MRR, MRA, MRB, MN0 and MN1"
@@ -392,6 +493,46 @@ set x [expr {$nl + 2.0}]
 via via1 [expr {$x - 0.2}] [expr {$nb + 0.1}] [expr {$x + 0.2}] [expr {$nb + 0.5}]
 via via2 [expr {$x - 0.2}] [expr {$nb + 0.1}] [expr {$x + 0.2}] [expr {$nb + 0.5}] 0.05 0.05
 rect metal3 [expr {$x - 0.25}] [lindex $vssrail 0] [expr {$x + 0.25}] [expr {$nb + 0.55}]
+
+# MFR sink
+puts "moltia_follower: MNS"
+
+# Stand MNS up west of CG in its own ring, which shares the top side of the
+# NMOS ring. Its source drops onto the ring bottom.
+set mnsparams {w 0.5 l 10 nf 1 m 1 guard 0 botc 0 viagate 0}
+device XMNS sg13_hv_nmos $mnsparams 0 0
+select cell XMNS
+rotate 90
+select clear
+lassign [bbox XMNS] x1 y1 x2 y2
+set sb [expr {$nt - 0.6}]
+set sr [expr {$nl + 3.2 + $x2 - $x1}]
+set st [expr {$sb + 3.2 + $y2 - $y1}]
+moveto XMNS [expr {$nl + 1.6}] [expr {$sb + 1.6}]
+ring hvpsub $nl $sb $sr $st
+lassign [term XMNS S] sx sy
+rect metal1 [expr {$sx - 0.15}] [expr {$sb + 0.3}] [expr {$sx + 0.15}] [expr {$sy + 0.1}]
+rect metal2 [expr {$sx - 0.22}] [expr {$sy - 0.5}] [expr {$sx + 0.22}] [expr {$sy + 0.1}]
+
+# take the gate down to the IBN line
+lassign [term XMNS G] gx gy
+lift $gx $gy
+rect metal3 [expr {$gx - 0.2}] [expr {$ibngate - 0.2}] [expr {$gx + 0.2}] [expr {$gy + 0.2}]
+
+# Lift the drain to Metal5 and run PG up the west edge and along the filter
+# row to the PG bus. PG only sets the gate of MF, whose Vds is zero, so the
+# long wire adds no noise.
+lassign [term XMNS D] dx dy
+set y [expr {$dy + 0.25}]
+rect metal2 [expr {$dx - 0.22}] [expr {$dy - 0.1}] [expr {$dx + 0.22}] [expr {$dy + 0.5}]
+dot via2 $dx $y 0
+dot via3 $dx $y
+dot via4 $dx $y
+set pgx [expr {$mfgx + 1.5}]
+rect metal5 [expr {$dx - 0.3}] [expr {$y - 0.3}] [expr {$dx + 0.3}] [expr {$pgy + 0.3}]
+rect metal5 [expr {$dx - 0.3}] [expr {$pgy - 0.3}] [expr {$pgx + 0.3}] [expr {$pgy + 0.3}]
+dot via4 $pgx $pgy
+dot via3 $pgx $pgy
 
 # Capacitors
 puts "moltia_follower: CG and CC"

@@ -35,8 +35,11 @@ GROUPS = {
         ("CC and CG", r"XC[CG]"),
         ("M7", r"XM7$"),
         ("M5R, M4R", r"XM[54]R"),
-        ("MRR, MRA, MRB, MN0, MN1", r"XMR|XMN|XD[RN]"),
+        ("MRR, MRA, MRB, MN0, MN1", r"XMR|XMN[01]|XD[RN]"),
         ("RC", r"XRC"),
+        ("MF, MFR", r"XMFR?$"),
+        ("CF", r"XCF$"),
+        ("MNS", r"XMNS$"),
     ],
     "moltia_drive": [
         ("C3", r"XC3_"),

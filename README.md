@@ -82,7 +82,7 @@ blocks can be joined by abutment or short straps. The wire loads of
 |---|---|---|---|---|---|---|---|
 | moltia_bias | 42.5 x 42.9 | 1,838 | 170 | current from IBN_F into the first stage (uA) | 7.1 to 21 | 10.11 | 10.06 (ss_hot) |
 | moltia_front | 125.3 x 111.5 | 13,993 | 420 | first-stage crossover at Cp 200 fF (MHz) | at least 4.3 | 6.04 | 5.29 (ss_hot) |
-| moltia_follower | 114.5 x 59.0 | 6,754 | 418 | gain from D to S2 at 1 MHz, M7 off | at least 0.6 | 0.803 | 0.800 (ff_cold) |
+| moltia_follower | 151.5 x 63.7 | 9,655 | 493 | gain from D to S2 at 1 MHz, M7 off | at least 0.6 | 0.803 | 0.800 (ff_cold) |
 | moltia_drive | 88.4 x 46.7 | 4,122 | 204 | gain from S2 to OUT at 1 MHz in the channel (dB) | at least 18 | 23.0 | 22.8 (ss_hot) |
 
 The limits follow from the channel. Below 7.1 uA from IBN_F the first-stage
@@ -130,13 +130,21 @@ each of the 20 edge units of C2 would move the gain by under 0.07 dB. The
 
 moltia_follower places M6 and its cascode M6C as 30 matched columns in two
 rows, with the reference MP0 and the replica MPR among them (common
-centroid, dummies at the ends), in one n-well on VDD. M5 is one 27-finger
-device in its own n-well, with its body ring on S2. The replicas M5R and M4R
-sit beside M5, the pseudo-resistor pair MRA and MRB beside MRR, and CC and
-CG next to G2. CC is drawn as four 15.75 um units in parallel, because the
-kit's generator stops at 30 um, and RC as one 85 um strip along the top
-edge. The extracted wiring puts 173 fF on S2 and 82 fF on G2, against the
-20 fF and 10 fF that the schematic estimated before the block was drawn.
+centroid, dummies at the ends), in one n-well on VDD. The 2 um gates of the
+upper row make it 151.5 um long. The two MP0 gates keep their own PB pads,
+and the M6 and MPR gates between them are joined on a PBF strap along the
+top of the row, across the upper row from the S2 bus. The filter resistor MF and
+its replica MFR sit side by side in a third row of the same well, between
+the MP0 columns. CF lies over the east end of the mirror, with its VDD
+bottom plate between the PBF top plate and the wiring below. MNS stands
+west of CG in a ring of its own, and PG runs from it to the filter row in
+Metal5. M5 is one 27-finger device in its own n-well, with its body ring on
+S2. The replicas M5R and M4R sit beside M5, the pseudo-resistor pair MRA and
+MRB beside MRR, and CC and CG next to G2. CC is drawn as four 15.75 um units
+in parallel, because the kit's generator stops at 30 um, and RC as one 72 um
+strip along the top edge. The extracted wiring puts 178 fF on S2, 82 fF on
+G2 and 86 fF on PBF, against the 20 fF and 10 fF that the schematic
+estimated for S2 and G2 before the block was drawn.
 
 ![moltia_drive layout](doc/moltia_drive_layout.png)
 
