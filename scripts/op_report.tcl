@@ -12,6 +12,7 @@ namespace eval opreport {
         xfront.xmpa    {pseudo-resistor between X and IN, Vds near 0}
         xfront.xmpb    {pseudo-resistor between X and IN, Vds near 0}
         xfront.xmnf    {MOS resistor of the sink-bias filter, no DC current}
+        xfollower.xmf  {MOS resistor of the PB filter, no DC current}
         xfollower.xm7  {triode switch on the gain pin, S2 and D at one DC level}
         xfollower.xmra {G2 pseudo-resistor, Vds near 0}
         xfollower.xmrb {G2 pseudo-resistor, Vds near 0}
