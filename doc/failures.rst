@@ -323,3 +323,55 @@ was drawn only at the height of the M5 gate row, which the smaller sheet no
 longer reached. The tab now runs down to the sheet whatever its size, which
 leaves the drawn follower unchanged, and the faulty block matches its
 schematic apart from the generator's 2 um minimum unit.
+
+Input noise at the lowest gain
+------------------------------
+
+The drawn channel met the noise row at VCTRL = 1.5 V (188 to 214 fA/rtHz)
+but gave 789 to 888 fA/rtHz at 3.3 V over the corners, extracted. The
+``make noise-breakdown`` run at tt put 36 % of the output noise power at
+3.3 V in the follower's mirror reference MP0, 27 % in the bias diode MN0 and
+23 % in the bias sink MN4, which feeds MP0. M6 multiplies the noise of that
+chain by 15 into S2, and M7 carries it into D once it conducts. The gates of
+M6 and MPR now sit on PBF, an RC lowpass from PB through the MOS resistor MF
+(about 80 MOhm) with CF and the gate load of M6 (about 115 us). The mirror
+units are 2 um long in place of 1 um, which lowers the gm/Id of M6. The
+reference chains of moltia_bias are filtered in the same way.
+
+Follower filter replica
+-----------------------
+
+MF takes its gate from a replica diode MFR that sits one subthreshold Vsg
+below PB. The first sink for that replica mirrored the G2 pseudo-resistor
+replica MRR, whose source is G2R. G2R depends on the current of MPR, whose
+gate is the filtered node, so the channel had a second stable state with
+PBF at VDD, M6 and MPR off, G2R at 0 V, the replica off and MF open. The
+operating point of the schematic channel failed at tt and fell into that
+state. The sink MNS now mirrors the IBN diode MN0 of the follower, which
+does not depend on PBF.
+
+Follower filter capacitor
+-------------------------
+
+A first form of the PB filter relied on the gate capacitance of M6 alone.
+The input noise of the schematic channel at tt then rose to about
+450 fA/rtHz even at the highest gain. CF (14 um square) from PBF to VDD
+brought it back to 184 fA/rtHz, and 10 to 26 um squares gave the same
+figure within 1 fA/rtHz.
+
+Follower mirror length and bias headroom
+----------------------------------------
+
+Mirror units 3 um long raised the Vsg of MP0 by 0.26 V, which pulled IBP
+down and left the bias cascode MN4C out of saturation (-0.051 V of margin at
+ss_hot, ``make op``). Units 2 um long with RC shortened from 85 to 72 um keep
+MN4C at 0.127 V and M6 and MP0 at 0.139 V or more at every corner. Units
+1.5 um long with the old RC would have left 346 fA/rtHz at ff_hot on the
+schematic, too close to the 350 fA/rtHz row.
+
+Follower PB bus in the layout
+-----------------------------
+
+The first redraw with the split gate line left the Metal4 riser of the
+eastern MP0 gate pad past the end of the PB bus, so LVS saw PB in two
+pieces. The bus now runs under that riser.
