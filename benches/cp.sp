@@ -32,19 +32,26 @@ if (outlo < 0.8) | (outhi < 0.8) | (outlo > v(vddlo) - 0.2) | (outhi > v(vddhi) 
 end
 
 * sweep Cp at 1 MHz
+* Every step is preset to -1000 dB and every plot cleared first, so a failed
+* ac leaves no old vector to read and its step stops the run.
 setplot const
-let ztlo = vector(5)
-let zthi = vector(5)
+let ztlo = vector(5) * 0 - 1000
+let zthi = vector(5) * 0 - 1000
 let k = 0
 foreach cval 20e-15 50e-15 100e-15 150e-15 200e-15
   alter cplo = $cval
   alter cphi = $cval
+  destroy all
   ac lin 1 1e6 1e6
   let const.ztlo[k] = db(v(outlo)/i(vsenselo))
   let const.zthi[k] = db(v(outhi)/i(vsensehi))
   let k = k + 1
 end
 setplot const
+if (minimum(ztlo) < 0) | (minimum(zthi) < 0)
+  echo "error: a Cp step gave no transimpedance"
+  quit 1
+end
 let spreadlo = maximum(ztlo) - minimum(ztlo)
 let spreadhi = maximum(zthi) - minimum(zthi)
 let spread = spreadlo

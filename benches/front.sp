@@ -38,13 +38,33 @@ echo "in_dc = $&vin"
 echo "d_dc = $&vd"
 
 * voltage injection
+set before = $curplot
 ac dec 50 10k 1G
+strcmp fresh $curplot $before
+if $fresh = 0
+  echo "error: the voltage-injection ac did not run"
+  quit 1
+end
+set voltage = $curplot
+
+* The combination below names this plot ac1, so it must be the first ac.
+strcmp first $voltage ac1
+if $first <> 0
+  echo "error: the voltage-injection plot is $voltage, not ac1"
+  quit 1
+end
 let tv = -v(fb)/v(in)
 
 * current injection
 alter @vp[acmag] = 0
 alter @ip[acmag] = 1
+set before = $curplot
 ac dec 50 10k 1G
+strcmp fresh $curplot $before
+if $fresh = 0
+  echo "error: the current-injection ac did not run"
+  quit 1
+end
 let ti = i(vp)/(1 - i(vp))
 
 * combine

@@ -48,17 +48,33 @@ CLWH OUTWH 0 2p
 .control
 set num_threads=1
 
-* check the operating point
+* check the operating point of every channel
 op
-let outfl = v(outfl)
-let outwh = v(outwh)
-if (outfl < 0.8) | (outwh < 0.8) | (outfl > v(vddfl) - 0.2) | (outwh > v(vddwh) - 0.2)
-  echo "error: operating point off, OUT $&outfl V and $&outwh V"
-  quit 1
+foreach channel fl fh wl wh
+  let outch = v(out$channel)
+  let vddch = v(vdd$channel)
+  if (outch < 0.8) | (outch > vddch - 0.2)
+    echo "error: operating point off, OUT $&outch V in channel $channel"
+    quit 1
+  end
 end
 
 * voltage injection
+set before = $curplot
 ac dec 50 1k 1G
+strcmp fresh $curplot $before
+if $fresh = 0
+  echo "error: the voltage-injection ac did not run"
+  quit 1
+end
+set voltage = $curplot
+
+* The combination below names this plot ac1, so it must be the first ac.
+strcmp first $voltage ac1
+if $first <> 0
+  echo "error: the voltage-injection plot is $voltage, not ac1"
+  quit 1
+end
 let tvfl = -v(fbfl)/v(infl)
 let tvfh = -v(fbfh)/v(infh)
 let tvwl = -v(dfwl)/v(dwl)
@@ -74,6 +90,11 @@ alter @ipfh[acmag] = 1
 alter @ipwl[acmag] = 1
 alter @ipwh[acmag] = 1
 ac dec 50 1k 1G
+strcmp fresh $curplot $voltage
+if $fresh = 0
+  echo "error: the current-injection ac did not run"
+  quit 1
+end
 let tifl = i(vpfl)/(1 - i(vpfl))
 let tifh = i(vpfh)/(1 - i(vpfh))
 let tiwl = i(vpwl)/(1 - i(vpwl))

@@ -26,11 +26,28 @@ if (vout < 0.8) | (vout > v(vdd) - 0.2)
 end
 
 * average supply current over 100 us
+set before = $curplot
 tran 20n 110u 10u
-let total = -1
+strcmp fresh $curplot $before
+if $fresh = 0
+  echo "error: the transient did not run"
+  quit 1
+end
+let tend = time[length(time) - 1]
+if tend < 109.99u
+  echo "error: the transient stopped at $&tend s"
+  quit 1
+end
+
+* A supply that delivers power gives a negative average, so a positive
+* preset that survives a failed meas stops the run.
 let psupply = i(v.xsupply.vdd)*v(vdd)
 let supply = 1
 meas tran supply avg psupply from=10u to=110u
+if supply >= 0
+  echo "error: no supply power measured"
+  quit 1
+end
 let total = -supply*1e3
 echo "total_mw = $&total"
 .endc

@@ -33,7 +33,18 @@ if (vout < 0.8) | (vout > v(vdd) - 0.2)
 end
 
 * 40 cycles, the last 20 fitted
+set before = $curplot
 tran 4n 35u 0 4n
+strcmp fresh $curplot $before
+if $fresh = 0
+  echo "error: the transient did not run"
+  quit 1
+end
+let tend = time[length(time) - 1]
+if tend < 34.99u
+  echo "error: the transient stopped at $&tend s"
+  quit 1
+end
 let out = v(out)
 let iin = i(vsense)
 let x = v(xchan.xloops.xfront.x)

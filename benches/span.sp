@@ -37,7 +37,13 @@ let offset = 1e3*(v(xchanhi.xloops.s2) - v(xchanhi.d))
 echo "s2_offset_mv = $&offset"
 
 * transimpedance at 1 MHz at both ends
+set before = $curplot
 ac lin 1 1e6 1e6
+strcmp fresh $curplot $before
+if $fresh = 0
+  echo "error: the ac did not run"
+  quit 1
+end
 let ztlo = db(v(outlo)/i(vsenselo))
 let zthi = db(v(outhi)/i(vsensehi))
 let span = ztlo - zthi

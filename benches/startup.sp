@@ -37,7 +37,18 @@ let out = v(out)
 wrdata startup_op.dat in x d g2 s2 g8 out
 
 * ramp and 40 ms of settling
+set before = $curplot
 tran 2u 40m 0 20u
+strcmp fresh $curplot $before
+if $fresh = 0
+  echo "error: the transient did not run"
+  quit 1
+end
+let tend = time[length(time) - 1]
+if tend < 39.99m
+  echo "error: the transient stopped at $&tend s"
+  quit 1
+end
 let in = v(in)
 let x = v(xchan.xloops.xfront.x)
 let d = v(xchan.d)
