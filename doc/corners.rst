@@ -120,8 +120,9 @@ Operating-point margins
 
 The margin of a device is Vds - Vdsat, with Vdsat the PSP model's
 ``vdss``. Every transistor must be saturated except the pseudo-resistor
-devices, the filter resistor MNF of the first stage and the triode switch
-M7, which ``doc/op_margins.rst`` lists with their reasons. No device that
+devices, the MOS resistors of the reference filters (MNF of the first
+stage, MF of the follower, MFN and MFP of the bias block), the NBF discharge
+device MFNS of the bias block and the triode switch M7, which ``doc/op_margins.rst`` lists with their reasons. No device that
 must be saturated is out of saturation at any of the nine corners, at
 either end of the gain pin. The smallest margin at each locked corner is:
 
@@ -134,24 +135,24 @@ either end of the gain pin. The smallest margin at each locked corner is:
      - margin
    * - tt
      - MP0 of moltia_bias
-     - 0.146 V
+     - 0.144 V
    * - ss_cold
      - MP2 of moltia_bias
-     - 0.136 V
+     - 0.134 V
    * - ss_hot
      - MN2C of moltia_bias
-     - 0.121 V
+     - 0.120 V
    * - ff_cold
      - MP0 of moltia_bias
-     - 0.135 V
+     - 0.134 V
    * - ff_hot
      - M0 of moltia_drive
-     - 0.079 V
+     - 0.083 V
 
 MN2C, the NMOS cascode of the cascode-gate branch of the bias block, had
 -0.132 V of margin at ss_hot before its branch was resized (the design
 failure notes give the cause and the fix). The tightest device now is M0,
-the mirror unit of the drive stage, at 0.073 to 0.079 V at the fast and
+the mirror unit of the drive stage, at 0.077 to 0.083 V at the fast and
 hot corners and at ``ss_hot_bcs``. The 1 nA replica
 MPR of the first stage shows about 0.1 V only because the model's Vdsat
 does not fall below that in weak inversion.
