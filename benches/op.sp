@@ -57,7 +57,7 @@ foreach end lo hi
 * bias NMOS
   set cell = xbias
   set kind = nmos
-  foreach dev xmn0 xmn0c xmn1 xmn1c xmn2 xmn2c xmn3 xmn3c xmn4 xmn4c xmn5 xmnf xmnfo xmfn xmfnr xmnsp
+  foreach dev xmn0 xmn0c xmn1 xmn1c xmn2 xmn2c xmn3 xmn3c xmn4 xmn4c xmn5 xmnf xmnfo
     foreach quantity ids vgs vds vdss
       let value = $head$end$mid$cell$dot$dev$nsg$kind$open$quantity]
       echo "$end$bar$cell$bar$dev$bar$quantity = $&value"
@@ -67,7 +67,7 @@ foreach end lo hi
 * bias PMOS
   set cell = xbias
   set kind = pmos
-  foreach dev xmp0 xmp0c xmpcb xmp2 xmp2c xmp3 xmp3c xmp4 xmp4c xmps xmpso xmpdo xmpf xmpfn xmfp xmfpr xmfns
+  foreach dev xmp0 xmp0c xmpcb xmp2 xmp2c xmp3 xmp3c xmp4 xmp4c xmps xmpso xmpdo xmpf
     foreach quantity ids vgs vds vdss
       let value = $head$end$mid$cell$dot$dev$nsg$kind$open$quantity]
       echo "$end$bar$cell$bar$dev$bar$quantity = $&value"

@@ -89,19 +89,19 @@ met. No row had to be added. The lowest figure of each row was:
      - at
    * - transimpedance (dBOhm)
      - at least 110
-     - 126.7
+     - 126.8
      - ``ff_hot_lv``
    * - transimpedance, 12 mismatch samples (dBOhm)
      - at least 110
-     - 126.0
-     - ``ff_hot_lv``, sample 9
+     - 126.6
+     - ``ff_hot_lv``, sample 11
    * - bandwidth (MHz)
      - at least 5
-     - 6.54
+     - 6.61
      - ``ss_hot_bcs``
    * - gain span (dB)
      - at least 6
-     - 8.72
+     - 8.78
      - ``ss_hot_bcs``
    * - drive stage gain (dB)
      - at least 18
@@ -109,7 +109,7 @@ met. No row had to be added. The lowest figure of each row was:
      - ``ss_hot_bcs``
    * - start-up settling (ms)
      - at most 20
-     - 1.89
+     - 1.87
      - ``ss_cold_hv``
 
 Slow transistors with best-case passives (``ss_hot_bcs``) give the lowest
@@ -121,8 +121,8 @@ Operating-point margins
 The margin of a device is Vds - Vdsat, with Vdsat the PSP model's
 ``vdss``. Every transistor must be saturated except the pseudo-resistor
 devices, the MOS resistors of the reference filters (MNF of the first
-stage, MF of the follower, MFN and MFP of the bias block), the NBF discharge
-device MFNS of the bias block and the triode switch M7, which ``doc/op_margins.rst`` lists with their reasons. No device that
+stage and MF of the follower) and the triode
+switch M7, which ``doc/op_margins.rst`` lists with their reasons. No device that
 must be saturated is out of saturation at any of the nine corners, at
 either end of the gain pin. The smallest margin at each locked corner is:
 
@@ -175,30 +175,30 @@ each over 30 fixed-seed samples at tt. Every sample meets its limit.
      - sigma
      - worst sample
    * - ``span.span_db`` (dB)
-     - 9.10
-     - 8.26 to 9.79
-     - 0.35
-     - 8.26, sample 29
+     - 9.16
+     - 8.30 to 9.88
+     - 0.40
+     - 8.30, sample 14
    * - ``drive.gain_db`` (dB)
      - 23.06
      - 22.38 to 23.88
      - 0.34
      - 22.38, sample 12
    * - ``cp.zt_spread_db`` (dB)
-     - 0.077
-     - 0.073 to 0.082
-     - 0.0020
-     - 0.082, sample 20
+     - 0.076
+     - 0.073 to 0.081
+     - 0.0021
+     - 0.081, sample 15
    * - ``span.s2_offset_mv`` (mV)
-     - -0.05
-     - -0.96 to 1.04
-     - 0.41
+     - 0.05
+     - -0.36 to 0.76
+     - 0.26
      - no row judges it
 
 The S2 to D offset at the lowest gain (VCTRL = 3.3 V) is the figure to
 watch, because M7 is fully on there and carries any offset into D as DC
 current. The model bench prints r7_ohm = 143 for M7 at VCTRL = 3.3 V at
-tt (``signoff sim signoff/moltia.toml model --corner tt``), so 1.04 mV
-across it drives about 7 uA into D against the 50 uA in M4 (a hand
+tt (``signoff sim signoff/moltia.toml model --corner tt``), so 0.76 mV
+across it drives about 5 uA into D against the 50 uA in M4 (a hand
 estimate from those two figures, not a simulation of the offset). The run
-took 284 s of wall time with ``-j 2``.
+took 571 s of wall time with ``-j 2``, while the crossing runs shared the machine.

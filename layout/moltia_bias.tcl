@@ -79,22 +79,9 @@ set ncascode {w 2 l 1 nf 1 m 1 guard 0}
 set nlong {w 1 l 10 nf 1 m 1 guard 0}
 set order {E1 4 2 0 1 3 E2}
 
-# place MNSP along the bottom, turned so that its drain meets the PGP riser on the right
+# place MN5 along the bottom
 set xf [expr {$ringwidth + $clear}]
-set nsink {w 0.5 l 32 nf 1 m 1 guard 0}
-unit defs XMNSP sg13_hv_nmos $nsink $xf [expr {$ringwidth + $clear}]
-select cell XMNSP
-sideways
-select clear
-
-# place MFN and its replica MFNR in the row above, moved under NB once MN0 is placed
-set yfilter [expr {[lindex [bbox XMNSP] 3] + $clear}]
-device XMFN sg13_hv_nmos {w 0.5 l 20 nf 1 m 1 guard 0} $xf $yfilter
-device XMFNR sg13_hv_nmos {w 5 l 1 nf 2 m 1 guard 0} [expr {[lindex [bbox XMFN] 2] + $gap}] $yfilter
-
-# place MN5 above them
-set y5 [expr {max([lindex [bbox XMFN] 3], [lindex [bbox XMFNR] 3]) + $clear}]
-unit defs XMN5 sg13_hv_nmos $nsink $xf $y5
+device XMN5 sg13_hv_nmos {w 0.5 l 32 nf 1 m 1 guard 0} $xf [expr {$ringwidth + $clear}]
 set yn1 [expr {[lindex [bbox XMN5] 3] + $clear}]
 
 # place MNF in its own compartment
@@ -178,46 +165,16 @@ set p3right [row sg13_hv_pmos [list XMPS {w 5 l 1 nf 2 m 1 guard 0} XMPF {w 1 l 
 select cell XMPDO
 sideways
 select clear
-
-# place the PR filter row on top: MPFN over MPS, the replica MFPR beside its resistor MFP
-set fdivider [expr {[lindex [bbox XMPS] 3] + $pclear}]
-set y4 [expr {$fdivider + $ringwidth + $pclear}]
-set ngx [expr {[lindex [term XMPS D0] 0] + 1.68}]
-device XMPFN sg13_hv_pmos {w 1 l 1 nf 1 m 1 guard 0} $px $y4
-lassign [bbox XMPFN] fx1
-moveto XMPFN [expr {$fx1 + $ngx - [lindex [term XMPFN D] 0]}] $y4
-# MFP ends 2.2 um inside MPDO, which leaves room for the PGP riser
-device XMFP sg13_hv_pmos {w 0.5 l 5 nf 1 m 1 guard 0} $px $y4
-lassign [bbox XMFP] fx1 fy1 fx2
-set mfpx [expr {[lindex [bbox XMPDO] 2] - 2.2 - ($fx2 - $fx1)}]
-moveto XMFP $mfpx $y4
-select cell XMFP
-sideways
-select clear
-device XMFPR sg13_hv_pmos {w 5 l 1 nf 4 m 1 guard 0} $px $y4
-lassign [bbox XMFPR] fx1 fy1 fx2
-moveto XMFPR [expr {$mfpx - $pstep - ($fx2 - $fx1)}] $y4
-set ptop [expr {max([lindex [bbox XMFPR] 3], [lindex [bbox XMFP] 3]) + $pclear}]
+set ptop [expr {[lindex [bbox XMPS] 3] + $pclear}]
 
 # move MN5 under the NS trunk
 set nsx [lindex [term XMPS D0] 0]
 lassign [bbox XMN5] mx1 my1
 moveto XMN5 [expr {$mx1 + $nsx + 0.15 - [lindex [term XMN5 D] 0]}] $my1
 
-# move MFN under the NB riser with MFNR beside it, and MNSP under the PGP riser
-lassign [term XMN0 G] nbx nby
-set pgpx [expr {[lindex [term XMFP D] 0] + 1.9}]
-lassign [bbox XMFN] mx1 my1
-moveto XMFN [expr {$mx1 + $nbx - [lindex [term XMFN S] 0]}] $my1
-moveto XMFNR [expr {[lindex [bbox XMFN] 2] + $gap}] $my1
-device XMFNS sg13_hv_pmos {w 1 l 1 nf 1 m 1 guard 1} 0 0
-moveto XMFNS [expr {[lindex [bbox XMFNR] 2] + 2.0}] [expr {$my1 + 0.23}]
-lassign [bbox XMNSP] mx1 my1
-moveto XMNSP [expr {$mx1 + $pgpx - [lindex [term XMNSP D] 0]}] $my1
-
 # draw rings around both groups
 set right [expr {max($nright, $p1right - $pstep + $pclear, $p2right - $pstep + $pclear, \
-    $p3right - $pstep + $pclear, [lindex [bbox XMN5] 2] + $clear, [lindex [bbox XMFP] 2] - $pmargin + $pclear)}]
+    $p3right - $pstep + $pclear, [lindex [bbox XMN5] 2] + $clear)}]
 set outer [expr {$right + $ringwidth}]
 
 puts "moltia_bias: rings"
@@ -225,7 +182,6 @@ ring hvpsub 0 0 $outer [expr {$ntop + $ringwidth}]
 tap hvpsub $divider [expr {$yn1 - $clear / 2}] [expr {$divider + $ringwidth}] [expr {$ntop + $ringwidth}]
 ring hvnsub 0 $pbottom $outer [expr {$ptop + $ringwidth}]
 tap hvnsub 0 $pdivider $outer [expr {$pdivider + $ringwidth}]
-tap hvnsub 0 $fdivider $outer [expr {$fdivider + $ringwidth}]
 rect nwell -0.7 [expr {$pbottom - 0.7}] [expr {$outer + 0.7}] [expr {$ptop + $ringwidth + 0.7}]
 set edge [expr {$outer + 0.7}]
 set pedge [expr {$ptop + $ringwidth + 0.7}]
@@ -259,19 +215,9 @@ foreach tag {4 2 0 1 3} {
     riser $x $dlow $slow
 }
 
-# join IREF gates, and NBF gates on each side of MN0
+# join NB and IREF gates
+gateline [lmap tag {4 2 0 1 3} {term XMN$tag G}]
 gateline [lmap tag {4 2 0 1 3} {term XMN${tag}C G}]
-gateline [list [term XMN0 G]]
-gateline [list [term XMN4 G] [term XMN2 G]]
-gateline [list [term XMN1 G] [term XMN3 G]]
-
-# bridge the NBF gates over MN0 on Metal3, clear of the MN0 diode track
-set nbfy [expr {$yn1 + 3.26}]
-foreach tag {2 1} {
-    lassign [term XMN$tag G] gx gy
-    dot via2 $gx $gy 0
-    rect metal3 [expr {$gx - 0.2}] [expr {$gy - 0.2}] [expr {$gx + 0.2}] [expr {$nbfy + 0.2}]
-}
 
 # tie MN0 and MN0C as diodes
 foreach name {XMN0 XMN0C} {
@@ -282,81 +228,12 @@ foreach name {XMN0 XMN0C} {
     dot via3 $x $gy
 }
 
-# drop NB to the MN5 gate, the MFN source and the MNSP gate
+# drop NB to the MN5 gate
+lassign [term XMN0 G] nbx nby
 lassign [term XMN5 G] g5x g5y
-lassign [term XMNSP G] gsx gsy
 dot via3 $nbx $nby
-riser $nbx $nby $gsy
+riser $nbx $nby $g5y
 drop $nbx $g5y
-drop $nbx $gsy
-widen XMFN
-drop $nbx [lindex [term XMFN S] 1]
-
-# wire MNSP, its source to the left side of the ring
-# Its drain points right, so the Metal2 of both strips is drawn out the other way.
-lassign [term XMNSP D] dx dy
-lassign [term XMNSP S] sx sy
-rect metal2 [expr {$dx - 0.1}] [expr {$dy - 0.22}] [expr {$dx + 0.4}] [expr {$dy + 0.22}]
-rect metal2 [expr {$sx - 0.4}] [expr {$sy - 0.22}] [expr {$sx + 0.1}] [expr {$sy + 0.22}]
-rect metal1 [expr {$ringwidth / 2}] [expr {$sy - 0.15}] [expr {$sx + 0.15}] [expr {$sy + 0.15}]
-drop $pgpx $dy
-
-# tie MFNR as a diode on NG, its source to NB
-lassign [strips XMFNR 2] fd0 fs1 fd2
-lassign [gate_pads XMFNR 2] fg0 fg1
-gateline [list $fg0 $fg1]
-set fmid [lindex [term XMFNR D0] 1]
-diode $fd0 [expr {$fmid + 2.0}] [lindex $fg0 0] [lindex $fg0 1]
-diode $fd2 [expr {$fmid + 2.0}] [lindex $fg1 0] [lindex $fg1 1]
-set nbjog [expr {$fmid + 1.2}]
-dot via3 $nbx $nbjog
-dot via2 $fs1 $nbjog 0
-track $nbjog $nbx $fs1
-
-# put MFNS between NB and NBF, its guard ring on its source, its gate up to the VDD ring
-lassign [term XMFNS S] wsx wsy
-lassign [term XMFNS D] wdx wdy
-lassign [term XMFNS G] wgx wgy
-lassign [term XMFNS B] wbx wby
-# The bottom side of the ring runs close under the gate contact, so NB passes under the
-# device and lands on the right side of the ring.
-lassign [bbox XMFNS] wx1 wy1 wx2
-set ringx [expr {$wx2 - 0.77}]
-set ringy [expr {$wby + 0.66}]
-set nbunder [expr {$wby - 0.34}]
-via via1 [expr {$ringx - 0.1}] [expr {$ringy - 0.1}] [expr {$ringx + 0.1}] [expr {$ringy + 0.1}] 0.05 0.05
-rect metal2 [expr {$ringx - 0.15}] [expr {$ringy - 0.3}] [expr {$ringx + 0.15}] [expr {$ringy + 0.3}]
-dot via2 $ringx $ringy 0
-rect metal3 [expr {$ringx - 0.2}] [expr {$nbunder - 0.2}] [expr {$ringx + 0.2}] [expr {$ringy + 0.2}]
-dot via2 $fs1 $nbunder 0
-track $nbunder $fs1 $ringx
-rect metal1 $wsx [expr {$ringy - 0.15}] [expr {$wsx + 0.51}] [expr {$wsy + 0.15}]
-drop $wdx $wdy
-riser $wdx $wdy $nbfy
-dot via3 $wdx $nbfy
-set vddx [expr {$wsx + 0.8}]
-dot via2 $wgx $wgy 0
-track $wgy $wgx $vddx
-dot via3 $vddx $wgy
-riser $vddx $wgy [expr {$pbottom + $ringwidth / 2}]
-tapvia [expr {$vddx - 0.3}] $pbottom [expr {$vddx + 0.3}] [expr {$pbottom + $ringwidth}]
-dot via3 $vddx [expr {$pbottom + $ringwidth / 2}]
-
-# run NG along the filter row, down onto the MFN gate
-set ngy [expr {$fmid - 0.4}]
-dot via2 $fd0 $ngy 0
-track $ngy $ngx $fd0
-lassign [term XMFN G] fgnx fgny
-set ngdrop [expr {$fgnx + 5.0}]
-dot via2 $ngdrop $fgny 0
-rect metal3 [expr {$ngdrop - 0.2}] [expr {$fgny - 0.2}] [expr {$ngdrop + 0.2}] [expr {$ngy + 0.2}]
-
-# raise NBF from the MFN drain to the bridge
-lassign [term XMFN D] nbfx nbfdy
-drop $nbfx $nbfdy
-riser $nbfx $nbfdy $nbfy
-dot via3 $nbfx $nbfy
-track $nbfy $nbfx $wdx
 
 # wire MN5 source and drain
 widen XMN5
@@ -488,26 +365,23 @@ foreach {name net strip} {XMP2C P2 3 XMP3C P3 3 XMP4C P4 1 XMP0C P0 1} {
     riser $x $sy2 $bus($net)
 }
 
-# bring PR up from MN1C to the MP0 halves, which are joined on their bottom pads
-set prpads [lmap tag {0a 0b} {bottompad XMP$tag}]
+# bring PR up from MN1C
+set prpads [lmap tag {4a 3a 2a 0a 0b 2b 3b 4b} {bottompad XMP$tag}]
 gateline $prpads
-lassign [lindex $prpads 1] prx pry
+set pry [lindex $prpads 0 1]
 riser $cdrain(1) $dhigh $dtrack(XMP0C)
 dot via3 $cdrain(1) $dtrack(XMP0C)
-lassign [strips XMFPR 4] fpd0 fps1 fpd2 fps3 fpd4
-set prup $fpd2
-track $dtrack(XMP0C) [expr {min($first(XMP0C), $cdrain(1), $prx)}] [expr {max($last(XMP0C), $cdrain(1), $prup)}]
-dot via3 $prx $dtrack(XMP0C)
-riser $prx $dtrack(XMP0C) $pry
-drop $prx $pry
-
-# join the PRF gates of MP2 to MP4 on their top pads
-set prfy [lindex [term XMP0a G] 1]
-set prfx [lindex [term XMFP D] 0]
-foreach tag {4a 3a 2a 2b 3b 4b} {
-    dot via2 [lindex [term XMP$tag G] 0] $prfy 0
+set best ""
+foreach pad $prpads {
+    set x [lindex $pad 0]
+    if {$x > $first(XMP0C) && ($best eq "" || abs($x - $last(XMP0C)) < abs($best - $last(XMP0C)))} {
+        set best $x
+    }
 }
-track $prfy [lindex [term XMP4a G] 0] $prfx
+track $dtrack(XMP0C) [expr {min($first(XMP0C), $cdrain(1), $best)}] [expr {max($last(XMP0C), $cdrain(1), $best)}]
+dot via3 $best $dtrack(XMP0C)
+riser $best $dtrack(XMP0C) $pry
+drop $best $pry
 
 # wire MPS and the NS gates
 puts "moltia_bias: pseudo-resistor row"
@@ -522,13 +396,9 @@ gateline $nspads
 set nsy [lindex $nspads 0 1]
 rect metal1 [expr {$d2 - 0.15}] [expr {$nsy - 0.105}] [lindex $nspads 0 0] [expr {$nsy + 0.105}]
 
-# run the NS trunk up to the MPFN gate
-lassign [term XMPFN G] mgx mgy
+# run the NS trunk
 drop $nsx [expr {$y3 + 1.2}]
-riser $nsx $ns0 $mgy
-dot via3 $nsx $mgy
-dot via2 $mgx $mgy 0
-track $mgy $nsx $mgx
+riser $nsx $ns0 [expr {$y3 + 1.2}]
 
 # run VDD above the short rows
 set vddy [expr {$y3 + 2.8}]
@@ -558,95 +428,6 @@ track $iprsy $sox $inner
 lassign [term XMPDO D] dox doy
 dot via2 $dox $doy 0
 track $doy $dox $inner
-
-# PR filter row
-puts "moltia_bias: PR filter row"
-
-# take NG from the MPFN drain down to the filter row, and the MPFN source up to VDD
-lassign [term XMPFN D] mdx mdy
-drop $ngx $mdy
-riser $ngx $mdy $ngy
-dot via3 $ngx $ngy
-lassign [term XMPFN S] msx msy
-dot via2 $msx $msy 0
-rect metal3 [expr {$msx - 0.2}] [expr {$msy - 0.2}] [expr {$msx + 0.2}] $ptop
-
-# tie MFPR as a diode on PGP
-set rowpads [gate_pads XMFPR 4]
-gateline $rowpads
-set fpmid [lindex [term XMFPR D0] 1]
-foreach x [list $fpd0 $fpd2 $fpd4] pad [lmap i {0 1 3} {lindex $rowpads $i}] {
-    diode $x [expr {$fpmid + 2.0}] [lindex $pad 0] [lindex $pad 1]
-}
-
-# Draw the MFP strips out away from the gate, which points the other way once turned.
-lassign [term XMFP D] fdx fdy
-lassign [term XMFP S] fsx fsy
-rect metal2 [expr {$fdx - 0.1}] [expr {$fdy - 0.22}] [expr {$fdx + 0.4}] [expr {$fdy + 0.22}]
-rect metal2 [expr {$fsx - 0.4}] [expr {$fsy - 0.22}] [expr {$fsx + 0.1}] [expr {$fsy + 0.22}]
-
-# join the PR sources of MFPR and MFP, and bring PR up to them
-foreach x [list $fps1 $fps3 $fsx] {
-    dot via2 $x $fsy 0
-}
-track $fsy $fps1 $fsx
-riser $prup $dtrack(XMP0C) $fsy
-dot via3 $prup $dtrack(XMP0C)
-dot via3 $prup $fsy
-
-# take PRF from the MFP drain down to the gate line of MP2 to MP4
-drop $fdx $fdy
-riser $fdx $fdy $prfy
-dot via3 $fdx $prfy
-
-# run PGP up from MNSP to the MFPR drains and the MFP gate
-set pgpy [expr {$fsy + 1.33}]
-riser $pgpx [lindex [term XMNSP D] 1] $pgpy
-dot via3 $pgpx $pgpy
-dot via2 $fpd4 $pgpy 0
-track $pgpy $fpd4 $pgpx
-lassign [term XMFP G] fgpx fgpy
-dot via2 $fgpx $fgpy 0
-rect metal3 [expr {$fgpx - 0.2}] [expr {$fgpy - 0.2}] [expr {$fgpx + 0.2}] [expr {$pgpy + 0.2}]
-
-# Capacitors
-# CFN and CFP lie over the devices, with their bottom plates on the supplies, and reach
-# their filtered nodes through a Metal5 island and TopVia1 beside the plate.
-puts "moltia_bias: CFN and CFP"
-
-# lift a top plate onto its node at x y through an island above the via stack
-proc island {x y lift} {
-    dot via4 $x $y
-    rect metal5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + $lift + 0.6}]
-    via via5 [expr {$x - 0.31}] [expr {$y + $lift - 0.31}] [expr {$x + 0.31}] [expr {$y + $lift + 0.31}]
-}
-
-# place CFN over the NMOS rows and tie its plate to the VSS ring
-device XCFN cap_cmim {w 14 l 14} 0 0
-lassign [bbox XCFN] cx1 cy1 cx2 cy2
-foreach x {3.0 7.0 11.0} {
-    dot via3 $x [expr {$ringwidth / 2}]
-    dot via4 $x [expr {$ringwidth / 2}]
-}
-riser $nbfx $nbfy [expr {$nbfy + 0.6}]
-island $nbfx [expr {$nbfy + 0.6}] 0.9
-set cmid [expr {($cx1 + $cx2) / 2.0}]
-rect metal6 [expr {$nbfx - 1.0}] $cmid [expr {$nbfx + 1.0}] [expr {$nbfy + 1.5 + 1.0}]
-rect metal6 $cmid [expr {$cmid - 1.0}] [expr {$nbfx + 1.0}] [expr {$cmid + 1.0}]
-
-# place CFP over the PMOS rows, centred on its island, and tie its plate to the VDD bus
-set cfpx 30.0
-set cfpy [expr {$prfy + 1.3}]
-device XCFP cap_cmim {w 26 l 26} 0 0
-lassign [bbox XCFP] px1 py1 px2 py2
-moveto XCFP 0 [expr {$cfpy - ($py2 - $py1) / 2.0}]
-foreach x {11.5 21.5} {
-    dot via3 $x $bus(VDD)
-    dot via4 $x $bus(VDD)
-}
-dot via3 $cfpx $prfy
-island $cfpx $prfy 1.3
-rect metal6 [expr {($px2 - $px1) / 2.0}] [expr {$cfpy - 1.0}] [expr {$cfpx + 0.63}] [expr {$cfpy + 1.0}]
 
 # strap the supplies at the edges
 rect metal3 0 0 $outer $ringwidth

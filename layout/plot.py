@@ -28,13 +28,6 @@ GROUPS = {
         ("MNF, MNFO", r"XMNFO?$"),
         ("MP0 to MP4, cascodes, MPCB", r"XMP[0-4]|XMPE|XMPCB"),
         ("MPS, MPF, MPSO, MPDO", r"XMP(S|F|SO|DO)$"),
-        ("MNSP", r"XMNSP$"),
-        ("MFN, MFNR", r"XMFNR?$"),
-        ("MFNS", r"XMFNS$"),
-        ("MPFN", r"XMPFN$"),
-        ("MFPR, MFP", r"XMFPR?$"),
-        ("CFN", r"XCFN$"),
-        ("CFP", r"XCFP$"),
     ],
     "moltia_follower": [
         ("M6, MP0, MPR", r"XM6C?_|XMP0C?_|XMPRC?_|XD[UC]_"),

@@ -9,9 +9,6 @@ namespace eval opreport {
 
     # devices that need not be saturated
     variable exempt {
-        xbias.xmfn     {MOS resistor of the NB filter, no DC current}
-        xbias.xmfp     {MOS resistor of the PR filter, no DC current}
-        xbias.xmfns    {off while VDD is above NB, discharges NBF when the supply falls}
         xfront.xmpa    {pseudo-resistor between X and IN, Vds near 0}
         xfront.xmpb    {pseudo-resistor between X and IN, Vds near 0}
         xfront.xmnf    {MOS resistor of the sink-bias filter, no DC current}
