@@ -89,19 +89,19 @@ met. No row had to be added. The lowest figure of each row was:
      - at
    * - transimpedance (dBOhm)
      - at least 110
-     - 126.8
+     - 126.7
      - ``ff_hot_lv``
    * - transimpedance, 12 mismatch samples (dBOhm)
      - at least 110
-     - 126.6
-     - ``ff_hot_lv``, sample 11
+     - 126.2
+     - ``ff_hot_lv``, sample 12
    * - bandwidth (MHz)
      - at least 5
-     - 6.61
+     - 6.57
      - ``ss_hot_bcs``
    * - gain span (dB)
      - at least 6
-     - 8.78
+     - 8.81
      - ``ss_hot_bcs``
    * - drive stage gain (dB)
      - at least 18
@@ -109,7 +109,7 @@ met. No row had to be added. The lowest figure of each row was:
      - ``ss_hot_bcs``
    * - start-up settling (ms)
      - at most 20
-     - 1.87
+     - 1.86
      - ``ss_cold_hv``
 
 Slow transistors with best-case passives (``ss_hot_bcs``) give the lowest
@@ -135,24 +135,24 @@ either end of the gain pin. The smallest margin at each locked corner is:
      - margin
    * - tt
      - MP0 of moltia_bias
-     - 0.144 V
+     - 0.146 V
    * - ss_cold
      - MP2 of moltia_bias
-     - 0.134 V
+     - 0.136 V
    * - ss_hot
      - MN2C of moltia_bias
-     - 0.120 V
+     - 0.121 V
    * - ff_cold
      - MP0 of moltia_bias
-     - 0.134 V
+     - 0.135 V
    * - ff_hot
      - M0 of moltia_drive
-     - 0.083 V
+     - 0.079 V
 
 MN2C, the NMOS cascode of the cascode-gate branch of the bias block, had
 -0.132 V of margin at ss_hot before its branch was resized (the design
 failure notes give the cause and the fix). The tightest device now is M0,
-the mirror unit of the drive stage, at 0.077 to 0.083 V at the fast and
+the mirror unit of the drive stage, at 0.073 to 0.079 V at the fast and
 hot corners and at ``ss_hot_bcs``. The 1 nA replica
 MPR of the first stage shows about 0.1 V only because the model's Vdsat
 does not fall below that in weak inversion.

@@ -58,7 +58,7 @@ Benches
      - simulated from the schematic
    * - moltia_bias
      - ``startup``
-     - The bias block has no bench of its own, and start-up from a supply ramp is where a cascoded, self-biased mirror fails first. Its row holds at every corner, unlike the power row, and the 40 ms transient takes about half a minute.
+     - Start-up from a supply ramp is where a cascoded, self-biased mirror fails first, and the bias block's own ``current`` bench takes only an operating point. The startup row holds at every corner, unlike the power row, and the 40 ms transient takes about half a minute.
      - none
    * - moltia_front
      - ``zt``
@@ -85,76 +85,76 @@ Row verdicts
      - signoff's verdict
    * - ``startup``
      - ``ss_cold_hv``
-     - met: 1.88654 ms (at most 20) at ss_cold_hv
+     - met: 1.86115 ms (at most 20) at ss_cold_hv
    * - ``startup``
      - ``ff_hot_lv``
-     - met: 0.888574 ms (at most 20) at ff_hot_lv
+     - met: 0.919989 ms (at most 20) at ff_hot_lv
    * - ``startup``
      - ``ss_hot_bcs``
-     - met: 0.980054 ms (at most 20) at ss_hot_bcs
+     - met: 0.936628 ms (at most 20) at ss_hot_bcs
    * - ``startup``
      - ``ff_cold_wcs``
-     - met: 1.81601 ms (at most 20) at ff_cold_wcs
+     - met: 1.7805 ms (at most 20) at ff_cold_wcs
    * - ``transimpedance``
      - ``ss_cold_hv``
-     - met: 129.486 dBOhm (at least 110) at ss_cold_hv
+     - met: 129.483 dBOhm (at least 110) at ss_cold_hv
    * - ``transimpedance_mismatch``
      - ``ss_cold_hv``
-     - met: 128.59 dBOhm (at least 110) at ss_cold_hv sample 9; 12 values from 128.59 to 129.74
+     - met: 128.826 dBOhm (at least 110) at ss_cold_hv sample 12; 12 values from 128.83 to 130.37
    * - ``transimpedance_118``
      - ``ss_cold_hv``
-     - met: 129.486 dBOhm (at least 118) at ss_cold_hv
+     - met: 129.483 dBOhm (at least 118) at ss_cold_hv
    * - ``bandwidth``
      - ``ss_cold_hv``
-     - met: 6.83446 MHz (at least 5) at ss_cold_hv
+     - met: 6.86005 MHz (at least 5) at ss_cold_hv
    * - ``transimpedance``
      - ``ff_hot_lv``
-     - met: 126.727 dBOhm (at least 110) at ff_hot_lv
+     - met: 126.723 dBOhm (at least 110) at ff_hot_lv
    * - ``transimpedance_mismatch``
      - ``ff_hot_lv``
-     - met: 126.032 dBOhm (at least 110) at ff_hot_lv sample 9; 12 values from 126.03 to 126.9
+     - met: 126.192 dBOhm (at least 110) at ff_hot_lv sample 12; 12 values from 126.19 to 127.43
    * - ``transimpedance_118``
      - ``ff_hot_lv``
-     - met: 126.727 dBOhm (at least 118) at ff_hot_lv
+     - met: 126.723 dBOhm (at least 118) at ff_hot_lv
    * - ``bandwidth``
      - ``ff_hot_lv``
-     - met: 6.71716 MHz (at least 5) at ff_hot_lv
+     - met: 6.75175 MHz (at least 5) at ff_hot_lv
    * - ``transimpedance``
      - ``ss_hot_bcs``
-     - met: 127.04 dBOhm (at least 110) at ss_hot_bcs
+     - met: 127.037 dBOhm (at least 110) at ss_hot_bcs
    * - ``transimpedance_mismatch``
      - ``ss_hot_bcs``
-     - met: 126.391 dBOhm (at least 110) at ss_hot_bcs sample 9; 12 values from 126.39 to 127.21
+     - met: 126.529 dBOhm (at least 110) at ss_hot_bcs sample 12; 12 values from 126.53 to 127.71
    * - ``transimpedance_118``
      - ``ss_hot_bcs``
-     - met: 127.04 dBOhm (at least 118) at ss_hot_bcs
+     - met: 127.037 dBOhm (at least 118) at ss_hot_bcs
    * - ``bandwidth``
      - ``ss_hot_bcs``
-     - met: 6.53634 MHz (at least 5) at ss_hot_bcs
+     - met: 6.56776 MHz (at least 5) at ss_hot_bcs
    * - ``transimpedance``
      - ``ff_cold_wcs``
-     - met: 129.188 dBOhm (at least 110) at ff_cold_wcs
+     - met: 129.185 dBOhm (at least 110) at ff_cold_wcs
    * - ``transimpedance_mismatch``
      - ``ff_cold_wcs``
-     - met: 128.242 dBOhm (at least 110) at ff_cold_wcs sample 9; 12 values from 128.24 to 129.44
+     - met: 128.501 dBOhm (at least 110) at ff_cold_wcs sample 12; 12 values from 128.5 to 130.1
    * - ``transimpedance_118``
      - ``ff_cold_wcs``
-     - met: 129.188 dBOhm (at least 118) at ff_cold_wcs
+     - met: 129.185 dBOhm (at least 118) at ff_cold_wcs
    * - ``bandwidth``
      - ``ff_cold_wcs``
-     - met: 7.00418 MHz (at least 5) at ff_cold_wcs
+     - met: 7.0321 MHz (at least 5) at ff_cold_wcs
    * - ``gain_span``
      - ``ss_cold_hv``
-     - met: 9.17249 dB (at least 6) at ss_cold_hv
+     - met: 9.25398 dB (at least 6) at ss_cold_hv
    * - ``gain_span``
      - ``ff_hot_lv``
-     - met: 8.94708 dB (at least 6) at ff_hot_lv
+     - met: 9.05529 dB (at least 6) at ff_hot_lv
    * - ``gain_span``
      - ``ss_hot_bcs``
-     - met: 8.71908 dB (at least 6) at ss_hot_bcs
+     - met: 8.80935 dB (at least 6) at ss_hot_bcs
    * - ``gain_span``
      - ``ff_cold_wcs``
-     - met: 9.35078 dB (at least 6) at ff_cold_wcs
+     - met: 9.44537 dB (at least 6) at ff_cold_wcs
    * - ``drive_gain``
      - ``ss_cold_hv``
      - met: 24.7478 dB (at least 18) at ss_cold_hv
@@ -185,46 +185,46 @@ A figure of the mismatch samples is printed as its range and sigma over the 12 s
      - ``ff_cold_wcs``
    * - ``startup``
      - ``settle_in_ms``
-     - 0.025429
-     - 0.021457
-     - 0.023495
-     - 0.023307
+     - 0.025447
+     - 0.021456
+     - 0.023491
+     - 0.023309
    * - ``startup``
      - ``settle_x_ms``
-     - 0.099286
-     - 0.11574
-     - 0.092437
-     - 0.11638
+     - 0.099266
+     - 0.11573
+     - 0.092461
+     - 0.11624
    * - ``startup``
      - ``settle_d_ms``
-     - 0.035836
-     - 0.029294
-     - 0.031951
-     - 0.033012
+     - 0.035835
+     - 0.029277
+     - 0.031938
+     - 0.032983
    * - ``startup``
      - ``settle_g2_ms``
-     - 1.6665
-     - 0.69858
-     - 0.82005
-     - 1.556
+     - 1.6212
+     - 0.65732
+     - 0.79663
+     - 1.5205
    * - ``startup``
      - ``settle_s2_ms``
-     - 1.6665
-     - 0.69858
-     - 0.82005
-     - 1.556
+     - 1.6212
+     - 0.65732
+     - 0.79663
+     - 1.5205
    * - ``startup``
      - ``settle_g8_ms``
-     - 1.5665
-     - 0.78857
-     - 0.74064
-     - 1.336
+     - 1.5212
+     - 0.81999
+     - 0.75663
+     - 1.3405
    * - ``startup``
      - ``settle_out_ms``
-     - 1.8865
-     - 0.88857
-     - 0.98005
-     - 1.816
+     - 1.8612
+     - 0.91999
+     - 0.93663
+     - 1.7805
    * - ``startup``
      - ``settled``
      - 1
@@ -233,10 +233,10 @@ A figure of the mismatch samples is printed as its range and sigma over the 12 s
      - 1
    * - ``startup``
      - ``settle_ms``
-     - 1.8865
-     - 0.88857
-     - 0.98005
-     - 1.816
+     - 1.8612
+     - 0.91999
+     - 0.93663
+     - 1.7805
    * - ``zt``
      - ``in_dc``
      - 2.6931
@@ -251,40 +251,40 @@ A figure of the mismatch samples is printed as its range and sigma over the 12 s
      - 2.2699
    * - ``zt``
      - ``zt1``
-     - 129.49
-     - 126.73
+     - 129.48
+     - 126.72
      - 127.04
      - 129.19
    * - ``zt``
      - ``fhigh``
-     - 6.8345e+06
-     - 6.7172e+06
-     - 6.5363e+06
-     - 7.0042e+06
+     - 6.8601e+06
+     - 6.7518e+06
+     - 6.5678e+06
+     - 7.0321e+06
    * - ``zt``
      - ``flow``
-     - 6910.8
-     - 6178.3
-     - 7079.6
-     - 6189.1
+     - 6917.7
+     - 6189.4
+     - 7089.5
+     - 6191
    * - ``zt``
      - ``zt_db``
-     - 129.49
-     - 126.73
+     - 129.48
+     - 126.72
      - 127.04
      - 129.19
    * - ``zt``
      - ``bw_mhz``
-     - 6.8345
-     - 6.7172
-     - 6.5363
-     - 7.0042
+     - 6.8601
+     - 6.7518
+     - 6.5678
+     - 7.0321
    * - ``zt``
      - ``lf_khz``
-     - 6.9108
-     - 6.1783
-     - 7.0796
-     - 6.1891
+     - 6.9177
+     - 6.1894
+     - 7.0895
+     - 6.191
    * - ``zt``
      - ``in_dc``, mismatch
      - 2.6884..2.6996(sigma 0.0034)
@@ -293,70 +293,70 @@ A figure of the mismatch samples is printed as its range and sigma over the 12 s
      - 2.8238..2.8359(sigma 0.00359)
    * - ``zt``
      - ``out_dc``, mismatch
-     - 2.2345..2.4968(sigma 0.0757)
-     - 1.8697..2.0439(sigma 0.0526)
-     - 1.8733..2.0416(sigma 0.0485)
-     - 2.2302..2.5019(sigma 0.0822)
+     - 2.0517..2.454(sigma 0.103)
+     - 1.7479..2.0159(sigma 0.0696)
+     - 1.7563..2.0162(sigma 0.0667)
+     - 2.0395..2.4555(sigma 0.108)
    * - ``zt``
      - ``zt1``, mismatch
-     - 128.59..129.74(sigma 0.333)
-     - 126.03..126.9(sigma 0.271)
-     - 126.39..127.21(sigma 0.243)
-     - 128.24..129.44(sigma 0.368)
+     - 128.83..130.37(sigma 0.386)
+     - 126.19..127.43(sigma 0.305)
+     - 126.53..127.71(sigma 0.288)
+     - 128.5..130.1(sigma 0.405)
    * - ``zt``
      - ``fhigh``, mismatch
-     - 6.7162e+06..6.8936e+06(sigma 6.35e+04)
-     - 6.5944e+06..6.7798e+06(sigma 6.28e+04)
-     - 6.4191e+06..6.5978e+06(sigma 5.91e+04)
-     - 6.8811e+06..7.066e+06(sigma 6.77e+04)
+     - 6.7409e+06..6.9143e+06(sigma 5.74e+04)
+     - 6.6259e+06..6.8104e+06(sigma 5.82e+04)
+     - 6.4484e+06..6.624e+06(sigma 5.5e+04)
+     - 6.9062e+06..7.0887e+06(sigma 6.06e+04)
    * - ``zt``
      - ``flow``, mismatch
-     - 6350.6..9566.3(sigma 1.02e+03)
-     - 5671.4..7861.4(sigma 724)
-     - 6549.8..8706.4(sigma 720)
-     - 5628.6..8838.3(sigma 997)
+     - 5223.3..9630.6(sigma 1.38e+03)
+     - 4709.1..8006.2(sigma 1.08e+03)
+     - 5683..8864.4(sigma 1.09e+03)
+     - 4564.6..8872.1(sigma 1.31e+03)
    * - ``zt``
      - ``zt_db``, mismatch
-     - 128.59..129.74(sigma 0.333)
-     - 126.03..126.9(sigma 0.271)
-     - 126.39..127.21(sigma 0.243)
-     - 128.24..129.44(sigma 0.368)
+     - 128.83..130.37(sigma 0.386)
+     - 126.19..127.43(sigma 0.305)
+     - 126.53..127.71(sigma 0.288)
+     - 128.5..130.1(sigma 0.405)
    * - ``zt``
      - ``bw_mhz``, mismatch
-     - 6.7162..6.8936(sigma 0.0635)
-     - 6.5944..6.7798(sigma 0.0628)
-     - 6.4191..6.5978(sigma 0.0591)
-     - 6.8811..7.066(sigma 0.0677)
+     - 6.7409..6.9143(sigma 0.0574)
+     - 6.6259..6.8104(sigma 0.0582)
+     - 6.4484..6.624(sigma 0.055)
+     - 6.9062..7.0887(sigma 0.0606)
    * - ``zt``
      - ``lf_khz``, mismatch
-     - 6.3506..9.5663(sigma 1.02)
-     - 5.6714..7.8614(sigma 0.724)
-     - 6.5498..8.7064(sigma 0.72)
-     - 5.6286..8.8383(sigma 0.997)
+     - 5.2233..9.6306(sigma 1.38)
+     - 4.7091..8.0062(sigma 1.08)
+     - 5.683..8.8643(sigma 1.09)
+     - 4.5646..8.8721(sigma 1.31)
    * - ``span``
      - ``s2_offset_mv``
-     - -0.12913
-     - 0.011975
-     - -0.027939
-     - -0.063719
+     - 0.09529
+     - 0.2926
+     - 0.39486
+     - 0.087075
    * - ``span``
      - ``zt_lo_db``
-     - 129.49
-     - 126.73
+     - 129.48
+     - 126.72
      - 127.04
      - 129.19
    * - ``span``
      - ``zt_hi_db``
-     - 120.31
-     - 117.78
-     - 118.32
-     - 119.84
+     - 120.23
+     - 117.67
+     - 118.23
+     - 119.74
    * - ``span``
      - ``span_db``
-     - 9.1725
-     - 8.9471
-     - 8.7191
-     - 9.3508
+     - 9.254
+     - 9.0553
+     - 8.8094
+     - 9.4454
    * - ``drive``
      - ``gain_1m``
      - 17.274
@@ -417,4 +417,4 @@ Outcome
 
 All 28 row verdicts read met, and every bench ran at every crossing.
 
-The runs took 451 s of wall time, one after another with ``-j 2`` each. The schematics were those of commit 8025189 with no uncommitted changes to xschem/, spice/, benches/ or signoff/.
+The runs took 488 s of wall time, one after another with ``-j 2`` each. The schematics and layout scripts were those of commit 3e52057 with no uncommitted changes to xschem/, layout/, spice/, benches/ or signoff/.

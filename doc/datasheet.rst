@@ -347,15 +347,13 @@ Input noise
    ``signoff sim benches/datasheet.toml noise_frequency --corner tt --out
    build/datasheet/noise_frequency -j 2``.
 
-At the highest gain the noise is 200 fA/rtHz at 2 MHz, and it stays below
-300 fA/rtHz from about 0.40 to 16 MHz, with its lowest value (198 fA/rtHz)
-near 2.8 MHz. At VCTRL 3.3 V it is 841 fA/rtHz at 2 MHz. The transimpedance
-is 9.1 dB lower there and the input noise 12.5 dB higher, so the noise at
-OUT itself rises by about 3.4 dB. A ``.noise`` run of the noise bench at tt
-with per-device summaries, made once by hand, puts about 85 % of that
-output noise power in the follower's current source: the mirror reference
-MP0 of M6, and the bias sinks MN0 and MN4 that feed it. Once M7 conducts, it
-carries that noise from S2 into D. Read small signals at the highest gain, and lower the gain
+At the highest gain the noise is 182 fA/rtHz at 2 MHz, and it stays below
+300 fA/rtHz from about 0.35 to 18 MHz, with its lowest value (179 fA/rtHz)
+near 3.2 MHz. At VCTRL 3.3 V it is 311 fA/rtHz at 2 MHz. The gates of M6
+take the follower's mirror reference through an RC lowpass of about
+115 us, so the bias chain behind MP0 no longer reaches S2, and the largest
+share left at 3.3 V is the follower device M5 itself (``doc/noise_breakdown.rst``,
+from ``make noise-breakdown`` at tt on extracted blocks). Read small signals at the highest gain, and lower the gain
 only where the resonator current would otherwise clip the channel.
 
 Oscillator start-up

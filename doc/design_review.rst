@@ -203,14 +203,19 @@ now covers it. Every run named here is part of
      - serious
      - R C of 50 us or more from a MOS resistor between each mirror
        reference and the gates it feeds, as the sink bias of
-       moltia_front already has on VBF, and start-up rechecked.
+       moltia_front already has on VBF, and start-up rechecked. The
+       follower's reference PB is filtered so (MF, about 80 MOhm, and
+       about 115 us with CF and the gates of M6). The filters of NB and
+       PR in moltia_bias were drawn and then taken out again, because the
+       model's follower block run lost its operating point with them
+       (the design failure notes give the case), so the bias chain is
+       not filtered.
      - The ``noise_lowest_gain`` row (``noise.in_low_fa`` at most
        350 fA/rtHz), the ``noise_pin_worst`` row
        (``noise.in_pin_worst_fa`` at most 350 fA/rtHz, the gain pin
        stepped by 0.1 V), the ``noise_highest_gain_held`` row
        (``noise.in_fa`` at most 214 fA/rtHz) and the ``startup`` row, all
-       at every corner. The three noise rows stand on ``signoff/pending``
-       until the reference chains are filtered.
+       at every corner. All four rows are met.
    * - 16
      - Halving C1 doubles the swing at X in the oscillator mode. X/OUT =
        1 / (omega C1 Rm) goes from 1.16 to 2.31 at 1.147 MHz, so VAMP
@@ -228,7 +233,8 @@ now covers it. Every run named here is part of
        300.
      - moderate
      - The path through M7 budgeted at 170 fA/rtHz, and the highest-gain
-       noise held at 214 fA/rtHz by the bias filter, with the smaller
-       speed-up of case 13.
+       noise held at 214 fA/rtHz, with the smaller speed-up of case 13.
+       The filtered follower source gives 171.8 to 193.0 fA/rtHz at the
+       highest gain without the bias filter.
      - The ``noise_lowest_gain``, ``noise_pin_worst`` and
        ``noise_highest_gain_held`` rows at every corner.

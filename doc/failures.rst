@@ -335,8 +335,7 @@ but gave 789 to 888 fA/rtHz at 3.3 V over the corners, extracted. The
 chain by 15 into S2, and M7 carries it into D once it conducts. The gates of
 M6 and MPR now sit on PBF, an RC lowpass from PB through the MOS resistor MF
 (about 80 MOhm) with CF and the gate load of M6 (about 115 us). The mirror
-units are 2 um long in place of 1 um, which lowers the gm/Id of M6. The
-reference chains of moltia_bias are filtered in the same way.
+units are 2 um long in place of 1 um, which lowers the gm/Id of M6.
 
 Follower filter replica
 -----------------------
@@ -375,3 +374,35 @@ Follower PB bus in the layout
 The first redraw with the split gate line left the Metal4 riser of the
 eastern MP0 gate pad past the end of the PB bus, so LVS saw PB in two
 pieces. The bus now runs under that riser.
+
+Bias reference filters
+----------------------
+
+NB and PR of moltia_bias were filtered in the same way as PB, with MOS
+resistors MFN and MFP gate-biased from replicas, and the block was drawn.
+On extracted blocks the channel met every noise row with 282 to
+315 fA/rtHz at the lowest gain and 169 to 190 fA/rtHz at the highest
+(``signoff sim signoff/moltia.toml noise``, five corners). Start-up at
+ff_hot needed a PMOS MFNS from NBF to NB, which is off while VDD is above
+NB. With MFNS in the block, the model's follower block run (nine copies of
+the follower and the bias block in one deck) found no operating point by
+gmin or source stepping at tt and ff_cold, and the extraction refuses a
+transient operating point. Without MFNS the block run converged, but
+start-up at ff_hot never settled within the 40 ms run. The bias filters
+were taken out again, so the bias chain is not filtered and the follower
+filter alone carries the noise rows.
+
+Planted CC fault after the follower redesign
+--------------------------------------------
+
+The planted fault that enters CC 3.15 um square, with its drawn units at the
+kit's 2 um minimum, stopped being caught once the follower took its
+reference through MF and CF: the model's extraction at ff_cold solved a
+negative S2 capacitance (-13.6 fF), refused it, and the ``model_gain`` row
+gave no value instead of a miss. The follower's node equations subtract the
+M7 current from the D current to find CC, and with CC near 15 fF that
+difference is lost in the rest. CC at 4 um square, drawn at the same 2 um
+units, failed the same way. The fault now enters CC 4.5 um square with
+2.25 um units: the extraction solves cleanly at all five corners and the
+model gives 107.5 to 110.2 dBOhm (``signoff sim signoff/moltia.toml model``
+on a patched copy), which the row misses at tt, ff_cold and ff_hot.

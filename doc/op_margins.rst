@@ -22,111 +22,111 @@ The three smallest margins among devices that must be saturated, and every such 
      - not saturated
    * - ``tt``
      - 1.5 V
-     - ``xbias.xmp0`` 0.144 V
-     - ``xbias.xmp2`` 0.144 V
-     - ``xbias.xmp4`` 0.145 V
+     - ``xbias.xmp0`` 0.146 V
+     - ``xbias.xmp2`` 0.146 V
+     - ``xbias.xmp4`` 0.147 V
      - none
    * - ``tt``
      - 3.3 V
-     - ``xbias.xmp0`` 0.144 V
-     - ``xbias.xmp2`` 0.144 V
-     - ``xbias.xmp4`` 0.145 V
+     - ``xbias.xmp0`` 0.146 V
+     - ``xbias.xmp2`` 0.146 V
+     - ``xbias.xmp4`` 0.147 V
      - none
    * - ``ss_cold``
      - 1.5 V
-     - ``xbias.xmp2`` 0.134 V
-     - ``xbias.xmp0`` 0.134 V
-     - ``xbias.xmp4`` 0.135 V
+     - ``xbias.xmp2`` 0.136 V
+     - ``xbias.xmp0`` 0.136 V
+     - ``xbias.xmp4`` 0.137 V
      - none
    * - ``ss_cold``
      - 3.3 V
-     - ``xbias.xmp2`` 0.134 V
-     - ``xbias.xmp0`` 0.134 V
-     - ``xbias.xmp4`` 0.135 V
+     - ``xbias.xmp2`` 0.136 V
+     - ``xbias.xmp0`` 0.136 V
+     - ``xbias.xmp4`` 0.137 V
      - none
    * - ``ss_hot``
      - 1.5 V
-     - ``xbias.xmn2c`` 0.120 V
-     - ``xbias.xmn4c`` 0.126 V
-     - ``xdrive.xm0`` 0.147 V
+     - ``xbias.xmn2c`` 0.121 V
+     - ``xbias.xmn4c`` 0.127 V
+     - ``xdrive.xm0`` 0.143 V
      - none
    * - ``ss_hot``
      - 3.3 V
-     - ``xbias.xmn2c`` 0.120 V
-     - ``xbias.xmn4c`` 0.126 V
-     - ``xdrive.xm0`` 0.147 V
+     - ``xbias.xmn2c`` 0.121 V
+     - ``xbias.xmn4c`` 0.127 V
+     - ``xdrive.xm0`` 0.143 V
      - none
    * - ``ff_cold``
      - 1.5 V
-     - ``xbias.xmp0`` 0.134 V
-     - ``xbias.xmp2`` 0.134 V
-     - ``xbias.xmp4`` 0.135 V
+     - ``xbias.xmp0`` 0.135 V
+     - ``xbias.xmp2`` 0.136 V
+     - ``xbias.xmp4`` 0.137 V
      - none
    * - ``ff_cold``
      - 3.3 V
-     - ``xbias.xmp0`` 0.134 V
-     - ``xbias.xmp2`` 0.134 V
-     - ``xbias.xmp4`` 0.135 V
+     - ``xbias.xmp0`` 0.135 V
+     - ``xbias.xmp2`` 0.136 V
+     - ``xbias.xmp4`` 0.137 V
      - none
    * - ``ff_hot``
      - 1.5 V
-     - ``xdrive.xm0`` 0.083 V
+     - ``xdrive.xm0`` 0.079 V
      - ``xfront.xmpr`` 0.100 V
-     - ``xdrive.xm8`` 0.104 V
+     - ``xdrive.xm8`` 0.100 V
      - none
    * - ``ff_hot``
      - 3.3 V
-     - ``xdrive.xm0`` 0.083 V
+     - ``xdrive.xm0`` 0.079 V
      - ``xfront.xmpr`` 0.100 V
-     - ``xdrive.xm8`` 0.104 V
+     - ``xdrive.xm8`` 0.100 V
      - none
    * - ``ss_cold_hv``
      - 1.5 V
-     - ``xbias.xmp0`` 0.135 V
-     - ``xbias.xmp2`` 0.135 V
-     - ``xbias.xmp4`` 0.136 V
+     - ``xbias.xmp0`` 0.137 V
+     - ``xbias.xmp2`` 0.137 V
+     - ``xbias.xmp4`` 0.138 V
      - none
    * - ``ss_cold_hv``
      - 3.3 V
-     - ``xbias.xmp0`` 0.135 V
-     - ``xbias.xmp2`` 0.135 V
-     - ``xbias.xmp4`` 0.136 V
+     - ``xbias.xmp0`` 0.137 V
+     - ``xbias.xmp2`` 0.137 V
+     - ``xbias.xmp4`` 0.138 V
      - none
    * - ``ff_hot_lv``
      - 1.5 V
-     - ``xdrive.xm0`` 0.082 V
-     - ``xdrive.xm8`` 0.093 V
+     - ``xdrive.xm0`` 0.078 V
+     - ``xdrive.xm8`` 0.090 V
      - ``xfront.xmpr`` 0.099 V
      - none
    * - ``ff_hot_lv``
      - 3.3 V
-     - ``xdrive.xm0`` 0.082 V
-     - ``xdrive.xm8`` 0.093 V
+     - ``xdrive.xm0`` 0.078 V
+     - ``xdrive.xm8`` 0.090 V
      - ``xfront.xmpr`` 0.099 V
      - none
    * - ``ss_hot_bcs``
      - 1.5 V
-     - ``xdrive.xm0`` 0.077 V
-     - ``xdrive.xm8`` 0.086 V
+     - ``xdrive.xm0`` 0.073 V
+     - ``xdrive.xm8`` 0.082 V
      - ``xfollower.xmp0`` 0.118 V
      - none
    * - ``ss_hot_bcs``
      - 3.3 V
-     - ``xdrive.xm0`` 0.077 V
-     - ``xdrive.xm8`` 0.086 V
+     - ``xdrive.xm0`` 0.073 V
+     - ``xdrive.xm8`` 0.082 V
      - ``xfollower.xmp0`` 0.118 V
      - none
    * - ``ff_cold_wcs``
      - 1.5 V
-     - ``xbias.xmp0`` 0.134 V
-     - ``xbias.xmp2`` 0.134 V
-     - ``xbias.xmp4`` 0.135 V
+     - ``xbias.xmp0`` 0.135 V
+     - ``xbias.xmp2`` 0.136 V
+     - ``xbias.xmp4`` 0.137 V
      - none
    * - ``ff_cold_wcs``
      - 3.3 V
-     - ``xbias.xmp0`` 0.134 V
-     - ``xbias.xmp2`` 0.134 V
-     - ``xbias.xmp4`` 0.135 V
+     - ``xbias.xmp0`` 0.135 V
+     - ``xbias.xmp2`` 0.136 V
+     - ``xbias.xmp4`` 0.137 V
      - none
 
 Devices out of saturation
@@ -213,12 +213,6 @@ Devices that need not be saturated
 
    * - device
      - reason
-   * - ``xbias.xmfn``
-     - MOS resistor of the NB filter, no DC current
-   * - ``xbias.xmfp``
-     - MOS resistor of the PR filter, no DC current
-   * - ``xbias.xmfns``
-     - off while VDD is above NB, discharges NBF when the supply falls
    * - ``xfront.xmpa``
      - pseudo-resistor between X and IN, Vds near 0
    * - ``xfront.xmpb``
@@ -238,4 +232,4 @@ Devices that need not be saturated
    * - ``xdrive.xmpb``
      - M8 gate pseudo-resistor, Vds near 0
 
-The runs took 13 s of wall time, one after another with ``-j 2`` each. The schematics were those of commit 5d79b3a with no uncommitted changes to xschem/, spice/, benches/ or signoff/.
+The runs took 20 s of wall time, one after another with ``-j 2`` each. The schematics were those of commit 3e52057 with no uncommitted changes to xschem/, spice/, benches/ or signoff/.

@@ -56,14 +56,34 @@ The same run prints figures that no row judges. At tt the first-stage
 crossover is 10.9 MHz with Cp 20 fF and 6.0 MHz with Cp 200 fF
 (`pm.fu_mhz`), and the follower loop stays below unity gain with a peak of
 -2.6 dB (`pm.follower_peak_db`). The low-frequency -3 dB point is 6.8 kHz
-(`zt.lf_khz`). At the lowest gain (VCTRL = 3.3 V) the input noise rises to
-841 fA/rtHz (`noise.in_low_fa`). There the transimpedance is 9.1 dB lower
-and the input noise 12.5 dB higher, so the noise at OUT itself rises by
-about 3.4 dB. A `.noise` run of the noise bench at tt with per-device
-summaries (run once by hand, not kept as a bench) puts about 85 % of the
-output noise power at VCTRL = 3.3 V in the follower's current source: the
-mirror reference MP0 of M6 and the bias sinks MN0 and MN4 that feed it. M7
-carries that noise from S2 into D once it conducts.
+(`zt.lf_khz`). The noise bench steps the gain pin by 0.1 V from 1.5 to
+3.3 V and prints the input noise at every step (`noise.in_pin_NN_fa`). It
+rises once M7 conducts, from about 2.3 V at tt, and is highest at 3.3 V.
+
+### Noise breakdown
+
+`make noise-breakdown` runs `benches/noise_breakdown.sp` at tt on the
+extracted blocks and writes `doc/noise_breakdown.rst`, the output noise at
+2 MHz by device, summed under each device's schematic name. Its five
+largest contributors at each end of the gain pin, from the run on the
+extracted blocks of commit 3e52057 that wrote the committed page, are:
+
+| rank | VCTRL 1.5 V (182.3 fA/rtHz) | share | VCTRL 3.3 V (311.0 fA/rtHz) | share |
+|---|---|---|---|---|
+| 1 | moltia_front M1R | 31.3 % | moltia_follower M5 | 33.9 % |
+| 2 | moltia_front M1 | 29.7 % | moltia_follower M6 | 11.3 % |
+| 3 | moltia_front MN1 | 15.8 % | moltia_front M1R | 10.8 % |
+| 4 | moltia_front M4 | 11.1 % | moltia_front M1 | 10.2 % |
+| 5 | moltia_front MNF | 4.7 % | moltia_front MN1 | 5.4 % |
+
+Before the follower's reference was filtered, the same run gave 841 fA/rtHz
+at 3.3 V, with 36 % of the noise power in the follower's mirror reference
+MP0 and 27 % and 23 % in the bias devices MN0 and MN4 that feed it. M6
+multiplies that chain by 15 into S2, and M7 carries it into D once it
+conducts. The gates of M6 and MPR now take PB through the MOS resistor MF
+(about 80 MOhm) and CF, and the mirror units are 2 um long for a lower
+gm/Id. moltia_bias itself is not filtered (`doc/failures.rst`, "Bias
+reference filters").
 
 ### The drawn blocks
 
@@ -264,23 +284,29 @@ These targets run outside CI, and their results are recorded in
 | `make op-margins` | the operating point of every transistor at nine corners, written to `doc/op_margins.rst` | 11 s |
 | `make op CORNER=name` | the same report for one corner, printed | a few seconds |
 | `make mismatch` | span, drive and cp over 30 fixed-seed samples at tt | 284 s |
+| `make noise-breakdown` | `.noise` by device at 2 MHz at tt at both ends of the gain pin, written to `doc/noise_breakdown.rst` | 20 s |
 | `make datasheet` | the datasheet benches of `benches/datasheet.toml` and the oscillator at tt, the plots of `doc/datasheet.rst` from the gnuplot scripts in `doc/plots/`, and the layout pictures | 230 s |
 
 ## Open items
 
 `signoff/pending` lists what is not built or not met yet, and every CI run
 prints it. It is empty, because every row, cell and fault of the
-specification is built and met.
+specification is built and met, the noise row at the lowest gain
+(`noise_lowest_gain`) included.
 
 Four faults are planted, each a patch in `tests/faults/` that signoff
 applies to a copy. Because the channel simulates the drawn blocks, the two
 circuit faults enter their slip in the schematic and in the layout script
 alike. The drive load RL entered 4 um wide in place of 2 um costs the drive
 stage 6 dB, and the `drive_gain` row of `moltia.toml` catches it (15.1 dB at
-ff_hot). The follower coupling capacitor CC entered 3.15 um square in place
+ff_hot). The follower coupling capacitor CC entered 4.5 um square in place
 of 31.5 um, with its drawn units shrunk to match, leaves the model's
-transimpedance at 105.7 to 108.5 dBOhm over the corners, and the
-`model_gain` row on `model.zt_db` catches it. In `moltia_front.toml`, C2 entered as one unit in
+transimpedance at 107.5 to 110.2 dBOhm over the corners (below the
+110 dBOhm of the `model_gain` row on `model.zt_db` at tt, ff_cold and
+ff_hot; `signoff sim` of the model bench on a patched copy), and that row
+catches it. A smaller CC, at the kit's 2 um unit minimum, leaves the
+follower's node equations too ill-conditioned to solve at ff_cold (a
+negative S2 capacitance), and the extraction stops instead. In `moltia_front.toml`, C2 entered as one unit in
 place of 26 and a TopMetal1 strip that leaves one C2 unit floating are both
 caught by LVS.
 
