@@ -175,30 +175,31 @@ each over 30 fixed-seed samples at tt. Every sample meets its limit.
      - sigma
      - worst sample
    * - ``span.span_db`` (dB)
-     - 9.16
-     - 8.30 to 9.88
-     - 0.40
-     - 8.30, sample 14
+     - 9.19
+     - 8.48 to 9.80
+     - 0.37
+     - 8.48, sample 12
    * - ``drive.gain_db`` (dB)
      - 23.06
      - 22.38 to 23.88
      - 0.34
      - 22.38, sample 12
    * - ``cp.zt_spread_db`` (dB)
-     - 0.076
-     - 0.073 to 0.081
-     - 0.0021
-     - 0.081, sample 15
+     - 0.077
+     - 0.076 to 0.081
+     - 0.0014
+     - 0.081, sample 17
    * - ``span.s2_offset_mv`` (mV)
-     - 0.05
-     - -0.36 to 0.76
-     - 0.26
+     - 0.19
+     - -0.61 to 1.00
+     - 0.42
      - no row judges it
 
 The S2 to D offset at the lowest gain (VCTRL = 3.3 V) is the figure to
 watch, because M7 is fully on there and carries any offset into D as DC
-current. The model bench prints r7_ohm = 143 for M7 at VCTRL = 3.3 V at
-tt (``signoff sim signoff/moltia.toml model --corner tt``), so 0.76 mV
-across it drives about 5 uA into D against the 50 uA in M4 (a hand
+current. The model bench prints r7_ohm = 149 for M7 at VCTRL = 3.3 V at
+tt (the CI run recorded in the README), so 1.00 mV
+across it drives about 7 uA into D against the 50 uA in M4 (a hand
 estimate from those two figures, not a simulation of the offset). The run
-took 571 s of wall time with ``-j 2``, while the crossing runs shared the machine.
+took 492 s of wall time with ``-j 2``, while a ``signoff run`` of the
+channel shared the machine.

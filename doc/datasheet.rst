@@ -105,13 +105,13 @@ alone, fed from a 450 Ohm source with its bias from bench sources.
    * - transimpedance, 12 mismatch samples at tt (dBOhm)
      - at least 110
      -
-     - 127.4
-     - sample 9
+     - 127.7
+     - sample 12
      - extracted
    * - -3 dB bandwidth (MHz)
      - at least 5
-     - 6.85
-     - 6.03
+     - 6.88
+     - 6.05
      - ss_hot
      - extracted
    * - Zt change, Cp 20 to 200 fF (dB)
@@ -120,16 +120,34 @@ alone, fed from a 450 Ohm source with its bias from bench sources.
      - 0.100
      - ss_hot
      - extracted
-   * - input noise at 2 MHz (fA/rtHz)
+   * - input noise at 2 MHz, highest gain (fA/rtHz)
      - at most 350
-     - 200
-     - 214
+     - 182
+     - 193
+     - ff_hot
+     - extracted
+   * - input noise at 2 MHz, lowest gain (fA/rtHz)
+     - at most 350
+     - 311
+     - 329
+     - ff_hot
+     - extracted
+   * - input noise at 2 MHz, worst over VCTRL in 0.1 V steps (fA/rtHz)
+     - at most 350, own row
+     - 311
+     - 329
+     - ff_hot, 3.3 V
+     - extracted
+   * - input noise at 2 MHz, highest gain, held (fA/rtHz)
+     - at most 214, own row
+     - 182
+     - 193
      - ff_hot
      - extracted
    * - gain span over VCTRL (dB)
      - at least 6
-     - 9.10
-     - 8.79
+     - 9.19
+     - 8.87
      - ss_hot
      - extracted
    * - drive stage gain (dB)
@@ -146,7 +164,7 @@ alone, fed from a 450 Ohm source with its bias from bench sources.
      - extracted
    * - power (mW)
      - at most 2.5 at tt
-     - 2.09
+     - 2.10
      -
      -
      - extracted
@@ -164,21 +182,21 @@ alone, fed from a 450 Ohm source with its bias from bench sources.
      - extracted
    * - start-up settling (ms)
      - at most 20
-     - 1.33
-     - 1.91
+     - 1.30
+     - 1.88
      - ss_cold
      - extracted
    * - model against transistors at VCTRL 1.5 V (dB)
      - at most 1
-     - 0.0006
-     - 0.0025
-     - ss_hot
+     - 0.0026
+     - 0.0046
+     - ff_cold
      - model
    * - model against transistors at VCTRL 3.3 V (dB)
      -
-     - 0.042
-     - 0.048
-     - ss_cold
+     - 0.019
+     - 0.054
+     - ss_hot
      - model
    * - transimpedance of the model (dBOhm)
      - at least 110
@@ -229,7 +247,7 @@ folder. The model does not include noise.
 Every curve on this page is made by ``make datasheet``, which runs the
 datasheet benches of ``benches/datasheet.toml`` into ``build/datasheet/``,
 draws each plot with gnuplot from the script of the same name in
-``doc/plots/``, and redraws the layout pictures. It took 230 s of wall time
+``doc/plots/``, and redraws the layout pictures. It took 344 s of wall time
 on 8 cores. Every block is simulated from its extracted layout (capacitance
 only), with resonator 1 (1.147 MHz, Q 2100, 1.2 MOhm, 210 aF) on IN and
 2 pF on OUT unless a caption says otherwise.
@@ -260,13 +278,13 @@ the value at 1 MHz.
      - -3 dB frequency (MHz)
    * - 20
      - 128.29
-     - 8.37
+     - 8.42
    * - 100
      - 128.26
-     - 6.85
+     - 6.88
    * - 200
-     - 128.22
-     - 5.57
+     - 128.21
+     - 5.58
 
 Gain pin
 --------
@@ -280,9 +298,8 @@ Gain pin
 
 VCTRL drives the gate of the triode NMOS M7, which closes the shunt-shunt
 feedback around the follower. Below its threshold M7 is off and the gain
-is highest. There VCTRL moves Zt by less than 0.01 dB at four corners, and
-at ss_cold the curve rises by 0.06 dB to its highest point near 2.45 V before
-the knee. Above the threshold, the gain falls by about 8 dB
+is highest. There VCTRL moves Zt by less than 0.001 dB at every corner,
+and Zt does not rise before the knee. Above the threshold, the gain falls by about 8 dB
 over 0.6 V and then flattens toward 3.3 V. The knee moves with the corner,
 by about 0.3 V, so the pin is a coarse gain switch and not a calibrated
 gain setting. The knee is lowest at ff_hot, and for the highest gain at
@@ -306,33 +323,33 @@ gain_span row takes it.
      - within 0.5 dB of lowest at (V)
    * - tt
      - 128.26
-     - 119.17
-     - 9.10
-     - 2.36
-     - 2.99
+     - 119.07
+     - 9.19
+     - 2.31
+     - 3.00
    * - ss_cold
      - 129.44
-     - 120.27
-     - 9.17
-     - 2.51
+     - 120.19
+     - 9.25
+     - 2.48
      - 3.07
    * - ss_hot
      - 129.27
-     - 120.48
-     - 8.79
-     - 2.48
-     - 3.09
+     - 120.39
+     - 8.87
+     - 2.44
+     - 3.10
    * - ff_cold
-     - 127.06
-     - 117.82
-     - 9.23
-     - 2.22
-     - 2.87
+     - 127.05
+     - 117.72
+     - 9.34
+     - 2.19
+     - 2.88
    * - ff_hot
      - 126.79
-     - 117.84
-     - 8.95
-     - 2.18
+     - 117.73
+     - 9.06
+     - 2.15
      - 2.92
 
 Input noise

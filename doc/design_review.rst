@@ -120,10 +120,11 @@ now covers it. Every run named here is part of
      - ``make op-margins`` at the five corners and four crossings, outside
        CI (``doc/op_margins.rst``).
    * - 10
-     - The gain pin acts only above about 2.3 V. Zt at 1 MHz stays within
-       0.1 dB from VCTRL = 1.5 V up to 2.3 V at tt (2.4 V at ss_hot,
-       2.1 V at ff_cold). It then falls by about 8 dB within the next
-       0.6 V, and by 9.10 dB in all at 3.3 V at tt (``span.span_db`` of
+     - The gain pin acts only above about 2.25 V. Zt at 1 MHz stays within
+       0.1 dB from VCTRL = 1.5 V up to 2.25 V at tt (2.35 V at ss_hot,
+       2.1 V at ff_cold; the ``zt_vctrl`` run of ``make datasheet``,
+       extracted blocks). It then falls by about 8 dB within the next
+       0.6 V, and by 9.19 dB in all at 3.3 V at tt (``span.span_db`` of
        the CI run recorded in the README, extracted blocks), because the
        source of M7 sits at the level of D and its threshold with body
        effect is near 0.9 V.

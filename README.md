@@ -36,19 +36,22 @@ highest gain setting is VCTRL = 1.5 V.
 | row | limit | typical | worst | worst at | view |
 |---|---|---|---|---|---|
 | transimpedance at 1 MHz, Cp 100 fF (dBOhm) | at least 110 | 128.3 | 126.8 | ff_hot | extracted |
-| transimpedance, 12 mismatch samples at tt (dBOhm) | at least 110 | | 127.4 | sample 9 | extracted |
+| transimpedance, 12 mismatch samples at tt (dBOhm) | at least 110 | | 127.7 | sample 12 | extracted |
 | transimpedance, stretch (dBOhm) | at least 118 at tt | 128.3 | | | extracted |
-| -3 dB bandwidth (MHz) | at least 5 | 6.85 | 6.03 | ss_hot | extracted |
+| -3 dB bandwidth (MHz) | at least 5 | 6.88 | 6.05 | ss_hot | extracted |
 | Zt change, Cp 20 to 200 fF (dB) | at most 1 | 0.077 | 0.100 | ss_hot | extracted |
-| input noise at 2 MHz (fA/rtHz) | at most 350 | 200 | 214 | ff_hot | extracted |
-| gain span over VCTRL (dB) | at least 6 | 9.10 | 8.79 | ss_hot | extracted |
+| input noise at 2 MHz, highest gain (fA/rtHz) | at most 350 | 182 | 193 | ff_hot | extracted |
+| input noise at 2 MHz, lowest gain, VCTRL 3.3 V (fA/rtHz) | at most 350 | 311 | 329 | ff_hot | extracted |
+| input noise at 2 MHz, worst over VCTRL in 0.1 V steps (fA/rtHz) | at most 350, own row | 311 | 329 | ff_hot, 3.3 V | extracted |
+| input noise at 2 MHz, highest gain, held (fA/rtHz) | at most 214, own row | 182 | 193 | ff_hot | extracted |
+| gain span over VCTRL (dB) | at least 6 | 9.19 | 8.87 | ss_hot | extracted |
 | drive stage gain (dB) | at least 18 | 23.1 | 21.0 | ff_hot | extracted |
 | phase margin, Cp 20 and 200 fF (deg) | at least 55 | 87.6 | 87.5 | ff_cold, Cp 20 fF | extracted |
-| power (mW) | at most 2.5 at tt | 2.09 | | | extracted |
+| power (mW) | at most 2.5 at tt | 2.10 | | | extracted |
 | readout, 1.147 MHz, Q 2100 (dBOhm) | at least 110 at tt | 128.2 | | | extracted |
 | readout, 3.789 MHz, Q 210 (dBOhm) | at least 110 | 127.3 | 125.8 | ff_hot | extracted |
-| start-up settling (ms) | at most 20 | 1.33 | 1.91 | ss_cold | extracted |
-| model against transistors at VCTRL 1.5 V (dB) | at most 1 | 0.0006 | 0.0025 | ss_hot | model |
+| start-up settling (ms) | at most 20 | 1.30 | 1.88 | ss_cold | extracted |
+| model against transistors at VCTRL 1.5 V (dB) | at most 1 | 0.0026 | 0.0046 | ff_cold | model |
 | model transimpedance (dBOhm) | at least 110, own row | 128.3 | 126.8 | ff_hot | model |
 | model oscillator swing at OUT, stretch (V) | at least 0.1 | 3.09 | 2.78 | ss_hot | model |
 
@@ -198,8 +201,8 @@ and OUT. It has no fixed parameter set. The `model` bench
 (`model/agreement.tcl`) takes every parameter from AC runs and two short
 transients of the extracted blocks at its corner (`model/extract.tcl`), and compares
 the model with the transistor channel at 1 MHz at both ends of the gain
-pin. The model stays within 0.0026 dB of the transistors at VCTRL = 1.5 V
-and within 0.049 dB at 3.3 V, at every corner. Both are compared at the
+pin. The model stays within 0.0046 dB of the transistors at VCTRL = 1.5 V
+and within 0.055 dB at 3.3 V, at every corner. Both are compared at the
 frequency, Cp and gain-pin ends where the parameters were fitted. The `oscillator` bench
 (`model/oscillator.tcl`) extracts the model in the same way, closes the
 loop with resonator 1 and measures its swing, frequency and start-up from
@@ -280,12 +283,12 @@ These targets run outside CI, and their results are recorded in
 
 | target | what it runs | wall time on 8 cores |
 |---|---|---|
-| `make crossings` | the shortest bench of each block at the four crossings, written to `doc/crossings.rst` | 451 s |
-| `make op-margins` | the operating point of every transistor at nine corners, written to `doc/op_margins.rst` | 11 s |
+| `make crossings` | the shortest bench of each block at the four crossings, written to `doc/crossings.rst` | 488 s |
+| `make op-margins` | the operating point of every transistor at nine corners, written to `doc/op_margins.rst` | 20 s |
 | `make op CORNER=name` | the same report for one corner, printed | a few seconds |
-| `make mismatch` | span, drive and cp over 30 fixed-seed samples at tt | 284 s |
+| `make mismatch` | span, drive and cp over 30 fixed-seed samples at tt | 492 s, beside a `signoff run` |
 | `make noise-breakdown` | `.noise` by device at 2 MHz at tt at both ends of the gain pin, written to `doc/noise_breakdown.rst` | 20 s |
-| `make datasheet` | the datasheet benches of `benches/datasheet.toml` and the oscillator at tt, the plots of `doc/datasheet.rst` from the gnuplot scripts in `doc/plots/`, and the layout pictures | 230 s |
+| `make datasheet` | the datasheet benches of `benches/datasheet.toml` and the oscillator at tt, the plots of `doc/datasheet.rst` from the gnuplot scripts in `doc/plots/`, and the layout pictures | 344 s |
 
 ## Open items
 
