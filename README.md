@@ -274,9 +274,10 @@ of every drawn block, failing if any ends in FAIL or ERROR. CI calls it from
 they are missing and checks for tcltest 2.5. It stops with a message naming
 the tool when xschem, ngspice, OpenVAF, Magic, Netgen, KLayout or `signoff`
 is missing, or when the kit is not under `$PDK_ROOT`, because these come
-with the machine and not from a package. On 8 cores the whole CI run took
-446 s of wall time in a fresh clone beside the shared folder, with CI=true
-and an empty HOME, and all five configurations ended in SIGNOFF PASS.
+with the machine and not from a package. On 8 cores the whole CI run of
+commit aeb10a8 took 471 s of wall time in a fresh clone beside the shared
+folder, with CI=true and an empty HOME. Its 124 tcltest cases passed, and
+all five configurations ended in SIGNOFF PASS.
 
 These targets run outside CI, and their results are recorded in
 `doc/corners.rst`:
