@@ -202,4 +202,4 @@ tt (the CI run recorded in the README), so 1.00 mV
 across it drives about 7 uA into D against the 50 uA in M4 (a hand
 estimate from those two figures, not a simulation of the offset). The run
 took 492 s of wall time with ``-j 2``, while a ``signoff run`` of the
-channel shared the machine.
+channel shared the machine for part of it.

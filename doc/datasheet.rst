@@ -368,8 +368,9 @@ At the highest gain the noise is 182 fA/rtHz at 2 MHz, and it stays below
 300 fA/rtHz from about 0.35 to 18 MHz, with its lowest value (179 fA/rtHz)
 near 3.2 MHz. At VCTRL 3.3 V it is 311 fA/rtHz at 2 MHz. The gates of M6
 take the follower's mirror reference through an RC lowpass of about
-115 us, so the bias chain behind MP0 no longer reaches S2, and the largest
-share left at 3.3 V is the follower device M5 itself (``doc/noise_breakdown.rst``,
+115 us. At 3.3 V, MN0 and MP0 of moltia_bias now carry about 7 % of the
+output noise power between them, and the largest
+share left there is the follower device M5 itself (``doc/noise_breakdown.rst``,
 from ``make noise-breakdown`` at tt on extracted blocks). Read small signals at the highest gain, and lower the gain
 only where the resonator current would otherwise clip the channel.
 

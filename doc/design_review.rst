@@ -207,10 +207,11 @@ now covers it. Every run named here is part of
        moltia_front already has on VBF, and start-up rechecked. The
        follower's reference PB is filtered so (MF, about 80 MOhm, and
        about 115 us with CF and the gates of M6). The filters of NB and
-       PR in moltia_bias were drawn and then taken out again, because the
-       model's follower block run lost its operating point with them
-       (the design failure notes give the case), so the bias chain is
-       not filtered.
+       PR in moltia_bias were drawn and then taken out again: with the
+       discharge device that start-up at ff_hot needed, the model's
+       follower block run lost its operating point, and without it
+       start-up at ff_hot never settled (the design failure notes give
+       the case). The bias chain is not filtered.
      - The ``noise_lowest_gain`` row (``noise.in_low_fa`` at most
        350 fA/rtHz), the ``noise_pin_worst`` row
        (``noise.in_pin_worst_fa`` at most 350 fA/rtHz, the gain pin

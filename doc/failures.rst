@@ -399,10 +399,11 @@ The planted fault that enters CC 3.15 um square, with its drawn units at the
 kit's 2 um minimum, stopped being caught once the follower took its
 reference through MF and CF: the model's extraction at ff_cold solved a
 negative S2 capacitance (-13.6 fF), refused it, and the ``model_gain`` row
-gave no value instead of a miss. The follower's node equations subtract the
-M7 current from the D current to find CC, and with CC near 15 fF that
-difference is lost in the rest. CC at 4 um square, drawn at the same 2 um
-units, failed the same way. The fault now enters CC 4.5 um square with
+gave no value instead of a miss. Why the solve turns negative was not
+traced. The follower's node equations find CC as the D current less the M7
+current, and with CC near 15 fF that small difference may carry the error
+into the S2 solve. CC at 4 um square failed the same way, but its drawn
+units are the same 2 um minimum, so the extracted block was the same. The fault now enters CC 4.5 um square with
 2.25 um units: the extraction solves cleanly at all five corners and the
 model gives 107.5 to 110.2 dBOhm (``signoff sim signoff/moltia.toml model``
 on a patched copy), which the row misses at tt, ff_cold and ff_hot.

@@ -308,9 +308,9 @@ of 31.5 um, with its drawn units shrunk to match, leaves the model's
 transimpedance at 107.5 to 110.2 dBOhm over the corners (below the
 110 dBOhm of the `model_gain` row on `model.zt_db` at tt, ff_cold and
 ff_hot; `signoff sim` of the model bench on a patched copy), and that row
-catches it. A smaller CC, at the kit's 2 um unit minimum, leaves the
-follower's node equations too ill-conditioned to solve at ff_cold (a
-negative S2 capacitance), and the extraction stops instead. In `moltia_front.toml`, C2 entered as one unit in
+catches it. A smaller CC, drawn at the kit's 2 um unit minimum, makes the
+extraction solve a negative S2 capacitance at ff_cold and stop, so the row
+gets no value (`doc/failures.rst`; the cause was not traced). In `moltia_front.toml`, C2 entered as one unit in
 place of 26 and a TopMetal1 strip that leaves one C2 unit floating are both
 caught by LVS.
 
