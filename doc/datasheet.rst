@@ -162,7 +162,7 @@ alone, fed from a 450 Ohm source with its bias from bench sources.
      - 87.5
      - ff_cold
      - extracted
-   * - power (mW)
+   * - power at the operating point, readout (mW)
      - at most 2.5 at tt
      - 2.10
      -
@@ -391,20 +391,26 @@ The loop starts from a kick of about 4 nA of motional current and grows
 with a time constant of 2 Lm / (Zt - Rm), about 0.5 ms at tt. The
 oscillation reaches 90 % of its final amplitude after 2.9 ms at tt, and
 after 2.0 to 4.3 ms over the five corners, at 1.1464 to 1.1468 MHz. moltia
-has no amplitude control, so the swing is set by the output limits of the
-drive stage: OUT swings between about 0.1 V and 3.2 V at tt, a clipped wave
-of 3.1 V peak-to-peak. The resonator filters the harmonics, but the drive
-electrode sees the whole clipped wave. X clips as well, and the notch in
-the low half of each cycle comes from IN, which the first stage no longer
-holds while X is clipped. The table gives the oscillator bench at each
-corner, from ``signoff run signoff/moltia.toml``.
+has no amplitude control, so in the model the swing is set by the output
+limits of the drive stage: OUT swings between about 0.1 V and 3.2 V at tt,
+a clipped wave of 3.1 V peak-to-peak. These swings, and the table's, are
+the model's. Its OUT bounds come from the drive stage driven alone, and on
+transistors the follower limits S2 first, so the loop swings less, mainly
+at the top. Take them as an upper bound. The clipped drive stage also draws
+more supply current than at its operating point, and in this loop on
+transistors the power at tt exceeds the 2.5 mW that the power row holds in
+readout. The resonator filters the harmonics, but the drive electrode sees
+the whole clipped wave. X clips as well, and the notch in the low half of
+each cycle comes from IN, which the first stage no longer holds while X is
+clipped. The table gives the oscillator bench at each corner, from
+``signoff run signoff/moltia.toml``.
 
 .. list-table::
    :header-rows: 1
    :widths: 20 26 26 28
 
    * - corner
-     - swing at OUT (V)
+     - swing at OUT, model (V)
      - frequency (MHz)
      - start-up to 90 % (ms)
    * - tt

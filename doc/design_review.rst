@@ -240,3 +240,10 @@ now covers it. Every run named here is part of
        highest gain without the bias filter.
      - The ``noise_lowest_gain``, ``noise_pin_worst`` and
        ``noise_highest_gain_held`` rows at every corner.
+   * - 18
+     - The datasheet gave the model's oscillator swing and the readout
+       power as if they held in the transistor loop, which swings less
+       and draws over 2.5 mW at tt.
+     - minor
+     - Both conditions named.
+     - No row.

@@ -47,7 +47,7 @@ highest gain setting is VCTRL = 1.5 V.
 | gain span over VCTRL (dB) | at least 6 | 9.19 | 8.87 | ss_hot | extracted |
 | drive stage gain (dB) | at least 18 | 23.1 | 21.0 | ff_hot | extracted |
 | phase margin, Cp 20 and 200 fF (deg) | at least 55 | 87.6 | 87.5 | ff_cold, Cp 20 fF | extracted |
-| power (mW) | at most 2.5 at tt | 2.10 | | | extracted |
+| power at the operating point, readout (mW) | at most 2.5 at tt | 2.10 | | | extracted |
 | readout, 1.147 MHz, Q 2100 (dBOhm) | at least 110 at tt | 128.2 | | | extracted |
 | readout, 3.789 MHz, Q 210 (dBOhm) | at least 110 | 127.3 | 125.8 | ff_hot | extracted |
 | start-up settling (ms) | at most 20 | 1.30 | 1.88 | ss_cold | extracted |
@@ -208,7 +208,8 @@ frequency, Cp and gain-pin ends where the parameters were fitted. The `oscillato
 loop with resonator 1 and measures its swing, frequency and start-up from
 `model/envelope.tcl`. The loop oscillates at every corner, at 1.1464 to
 1.1468 MHz, and settles within 2.0 to 4.3 ms with OUT clipped by the drive
-stage.
+stage. The transistor loop swings less than the model's, because there the
+follower limits S2 before the drive stage clips.
 
 `doc/datasheet.rst` is the user guide, with the pins, the gain law, the
 results and the main curves.
